@@ -5,18 +5,30 @@ export PDK_ROOT PDK
 BUILD := build
 CELLS := ota rstnet bank cmp ladder
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
+COUNTER := $(BUILD)/logic/seg_counter.spice
 
-.PHONY: all netlists clean
+.PHONY: all netlists logic clean
 
-all: netlists
+all: netlists logic
 
 netlists: $(NETLISTS)
+
+logic: $(COUNTER)
 
 # xschem wants a ~/.xschem; several at once need the undo setting in xschemrc
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(abspath $(BUILD)/xschem) $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# yosys's abc hangs with a long TMPDIR
+$(BUILD)/logic/seg_counter.v: rtl/seg_counter.sv flow/synth.tcl
+	@mkdir -p $(BUILD)/logic
+	TMPDIR=/tmp NETLIST=$@ yosys -q -l $(BUILD)/logic/synth.log -c flow/synth.tcl
+
+$(COUNTER): $(BUILD)/logic/seg_counter.v flow/cdl.tcl
+	NETLIST=$< CDL=$@ openroad -exit -no_init flow/cdl.tcl > $(BUILD)/logic/cdl.log 2>&1
+	@grep -q '^\.SUBCKT seg_counter act1 ' $@
 
 clean:
 	rm -rf $(BUILD)

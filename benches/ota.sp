@@ -1,0 +1,178 @@
+ota open-loop gain, bandwidth, loop stability, noise and supply current
+
+.param vref=0.4
+.options sparse
+
+* open loop, held at out = vtgt by a slow servo on inn
+vsup1 vdd1 0 {vdd}
+vr1 r1 0 {vref}
+rr1 r1 inp1 20
+x1 vdd1 0 inp1 inn1 out1 nb1 ota
+cl1 out1 0 2p
+cnb1 nb1 0 30f
+vin inn1 xs dc 0 ac 1
+vtgt tg 0 0.9
+gserv 0 xs out1 tg 1u
+cxs xs 0 1
+rxs xs 0 1e12
+
+* drive test: out held at 0.9 V, input overdriven
+vsup5 vdd5 0 {vdd}
+vr5 r5 0 {vref}
+rr5 r5 inp5 20
+x5 vdd5 0 inp5 inn5 out5 nb5 ota
+vod inn5 r5 0
+vhold out5h 0 0.9
+rhold out5 out5h 1
+cnb5 nb5 0 30f
+
+* loops broken at out: inn = vref + beta * (out - vset)
+.param cbig=1 lbig=1g
+vset st 0 0.4
+
+vsup2 vdd2 0 {vdd}
+vr2 r2 0 {vref}
+rr2 r2 inp2 20
+x2 vdd2 0 inp2 inn2 out2 nb2 ota
+cl2 out2 0 1.9p
+cnb2 nb2 0 30f
+lb2 out2 fb2 {lbig}
+cb2 fb2 ac2 {cbig}
+vac2 ac2 0 dc 0 ac 1
+e2 inn2 r2 fb2 st 1
+
+vsup3 vdd3 0 {vdd}
+vr3 r3 0 {vref}
+rr3 r3 inp3 20
+x3 vdd3 0 inp3 inn3 out3 nb3 ota
+cl3 out3 0 1.15p
+cnb3 nb3 0 30f
+lb3 out3 fb3 {lbig}
+cb3 fb3 ac3 {cbig}
+vac3 ac3 0 dc 0 ac 1
+e3 inn3 r3 fb3 st 0.25
+
+vsup4 vdd4 0 {vdd}
+vr4 r4 0 {vref}
+rr4 r4 inp4 20
+x4 vdd4 0 inp4 inn4 out4 nb4 ota
+cl4 out4 0 1.5p
+cnb4 nb4 0 30f
+lb4 out4 fb4 {lbig}
+cb4 fb4 ac4 {cbig}
+vac4 ac4 0 dc 0 ac 1
+e4 inn4 r4 fb4 st 0.9
+
+* reset loop as wired, for the supply current
+vsup6 vdd6 0 {vdd}
+vr6 r6 0 {vref}
+rr6 r6 inp6 20
+x6 vdd6 0 inp6 out6 out6 nb6 ota
+cl6 out6 0 1.9p
+cnb6 nb6 0 30f
+
+.control
+let fail = 0
+let a0min = 1000
+let a0edge = 1000
+let pmr = 1000
+let pm0 = 1000
+let pm4 = 1000
+
+foreach lev 0.4 0.45 0.9 1.35 1.45
+  alter vtgt dc = $lev
+  ac dec 20 10 1g
+  let a0 = db(v(out1)[0])
+  echo "a0 at $lev V: $&a0 dB"
+  if ($lev = 0.4) | ($lev = 1.45)
+    if a0 < a0edge
+      let a0edge = a0
+    end
+  else
+    if a0 < a0min
+      let a0min = a0
+    end
+  end
+  if $lev = 0.9
+    let gbw = -1
+    meas ac gbw when vdb(out1)=0
+    if gbw < 0
+      let fail = fail + 1
+    end
+    let gbw_mhz = gbw / 1e6
+  end
+  destroy
+end
+
+foreach lev 0.4 0.9 1.4
+  alter vset dc = $lev
+  ac dec 40 1k 2g
+  foreach k 2 3 4
+    let t = -v(out{$k})
+    let ph = 180 / pi * cph(t)
+    let fc = -1
+    let pm = -1000
+    meas ac fc when vdb(out{$k})=0
+    if fc < 0
+      let fail = fail + 1
+    else
+      meas ac pm find ph at=$&fc
+      let pm = pm + 180
+    end
+    echo "loop $k at $lev V: fc $&fc Hz, pm $&pm deg"
+    if ($k = 2) & (pm < pmr)
+      let pmr = pm
+    end
+    if ($k = 3) & (pm < pm0)
+      let pm0 = pm
+    end
+    if ($k = 4) & (pm < pm4)
+      let pm4 = pm
+    end
+  end
+  destroy
+end
+
+alter vtgt dc = 0.9
+noise v(out1) vin dec 20 1k 10meg
+setplot noise1
+let vn = -1
+meas noise vn find inoise_spectrum at=1e6
+if vn < 0
+  let fail = fail + 1
+end
+let vn_nv = vn * 1e9
+destroy
+
+alter vod dc = -0.1
+op
+let isrc_ua = -i(vhold) * 1e6
+alter vod dc = 0.1
+op
+let isnk_ua = i(vhold) * 1e6
+destroy
+
+tran 2n 4u
+let iq = -1
+meas tran iq avg i(vsup6) from=3u to=4u
+if iq > 0
+  let fail = fail + 1
+end
+let iq_ua = -iq * 1e6
+
+if fail = 0
+  echo "a0_db = $&a0min"
+  echo "a0_edge_db = $&a0edge"
+  echo "gbw_mhz = $&gbw_mhz"
+  echo "pm_reset_deg = $&pmr"
+  echo "pm_int0_deg = $&pm0"
+  echo "pm_int4_deg = $&pm4"
+  echo "vn_nv = $&vn_nv"
+  echo "isrc_ua = $&isrc_ua"
+  echo "isnk_ua = $&isnk_ua"
+  echo "iq_ua = $&iq_ua"
+else
+  echo "measurement failures: $&fail"
+end
+.endc
+.end
