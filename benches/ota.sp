@@ -72,34 +72,42 @@ cl6 out6 0 1.9p
 cnb6 nb6 0 30f
 
 .control
-let fail = 0
-let a0min = 1000
-let a0edge = 1000
-let pmr = 1000
-let pm0 = 1000
-let pm4 = 1000
+set fail = 0
+set a0min = 1000
+set a0edge = 1000
+set a0swing = 1000
+set pm2 = 1000
+set pm3 = 1000
+set pm4 = 1000
 
-foreach lev 0.4 0.45 0.9 1.35 1.45
+foreach lev 0.35 0.4 0.45 0.9 1.35 1.45
   alter vtgt dc = $lev
   ac dec 20 10 1g
   let a0 = db(v(out1)[0])
   echo "a0 at $lev V: $&a0 dB"
-  if ($lev = 0.4) | ($lev = 1.45)
-    if a0 < a0edge
-      let a0edge = a0
+  if ($lev = 0.35) | ($lev = 1.45)
+    if a0 < $a0swing
+      set a0swing = "$&a0"
     end
-  else
-    if a0 < a0min
-      let a0min = a0
+  end
+  if ($lev = 0.4) | ($lev = 1.45)
+    if a0 < $a0edge
+      set a0edge = "$&a0"
+    end
+  end
+  if ($lev > 0.42) & ($lev < 1.4)
+    if a0 < $a0min
+      set a0min = "$&a0"
     end
   end
   if $lev = 0.9
     let gbw = -1
     meas ac gbw when vdb(out1)=0
     if gbw < 0
-      let fail = fail + 1
+      set fail = "{$fail + 1}"
     end
     let gbw_mhz = gbw / 1e6
+    set gbwv = "$&gbw_mhz"
   end
   destroy
 end
@@ -114,20 +122,20 @@ foreach lev 0.4 0.9 1.4
     let pm = -1000
     meas ac fc when vdb(out{$k})=0
     if fc < 0
-      let fail = fail + 1
+      set fail = "{$fail + 1}"
     else
       meas ac pm find ph at=$&fc
       let pm = pm + 180
     end
     echo "loop $k at $lev V: fc $&fc Hz, pm $&pm deg"
-    if ($k = 2) & (pm < pmr)
-      let pmr = pm
+    if ($k = 2) & (pm < $pm2)
+      set pm2 = "$&pm"
     end
-    if ($k = 3) & (pm < pm0)
-      let pm0 = pm
+    if ($k = 3) & (pm < $pm3)
+      set pm3 = "$&pm"
     end
-    if ($k = 4) & (pm < pm4)
-      let pm4 = pm
+    if ($k = 4) & (pm < $pm4)
+      set pm4 = "$&pm"
     end
   end
   destroy
@@ -136,43 +144,46 @@ end
 alter vtgt dc = 0.9
 noise v(out1) vin dec 20 1k 10meg
 setplot noise1
-let vn = -1
-meas noise vn find inoise_spectrum at=1e6
-if vn < 0
-  let fail = fail + 1
+let vn_nv = inoise_spectrum[60] * 1e9
+if abs(frequency[60] / 1e6 - 1) > 1e-6
+  set fail = "{$fail + 1}"
 end
-let vn_nv = vn * 1e9
+set vnv = "$&vn_nv"
 destroy
 
 alter vod dc = -0.1
 op
-let isrc_ua = -i(vhold) * 1e6
+let isrc_ua = i(vhold) * 1e6
+set isrc = "$&isrc_ua"
 alter vod dc = 0.1
 op
-let isnk_ua = i(vhold) * 1e6
+let isnk_ua = -i(vhold) * 1e6
+set isnk = "$&isnk_ua"
 destroy
 
 tran 2n 4u
-let iq = -1
+let iq = 1
 meas tran iq avg i(vsup6) from=3u to=4u
 if iq > 0
-  let fail = fail + 1
+  set fail = "{$fail + 1}"
 end
 let iq_ua = -iq * 1e6
+set iqv = "$&iq_ua"
 
-if fail = 0
-  echo "a0_db = $&a0min"
-  echo "a0_edge_db = $&a0edge"
-  echo "gbw_mhz = $&gbw_mhz"
-  echo "pm_reset_deg = $&pmr"
-  echo "pm_int0_deg = $&pm0"
-  echo "pm_int4_deg = $&pm4"
-  echo "vn_nv = $&vn_nv"
-  echo "isrc_ua = $&isrc_ua"
-  echo "isnk_ua = $&isnk_ua"
-  echo "iq_ua = $&iq_ua"
+if $fail = 0
+  echo "a0_db = $a0min"
+  echo "a0_edge_db = $a0edge"
+  echo "a0_swing_db = $a0swing"
+  echo "gbw_mhz = $gbwv"
+  echo "pm_reset_deg = $pm2"
+  echo "pm_int0_deg = $pm3"
+  echo "pm_int4_deg = $pm4"
+  echo "vn_nv = $vnv"
+  echo "isrc_ua = $isrc"
+  echo "isnk_ua = $isnk"
+  echo "iq_ua = $iqv"
 else
-  echo "measurement failures: $&fail"
+  echo "measurement failures: $fail"
 end
 .endc
 .end
