@@ -32,3 +32,18 @@ $(COUNTER): $(BUILD)/logic/seg_counter.v flow/cdl.tcl
 
 clean:
 	rm -rf $(BUILD)
+
+.PHONY: line test
+
+# main job: one line of the channel at the typical corner
+line: all
+	signoff sim signoff/munrangectia.toml line --corner tt
+
+test: all
+	tclsh tests/all.tcl
+
+.PHONY: crossings
+
+# outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
+crossings: all
+	bash benches/crossings.sh doc/crossings.md

@@ -1,9 +1,14 @@
-* munrangectia channel: ota, reset network, bank, comparator, ladder and segment counter
+* munrangectia channel: analog blocks and segment counter
 
-.subckt channel vdd vss vref vrefc vtop pd out rst1 rst2 rst3 line range seg0 seg1 seg2
+* analog blocks; the ota drives `drive`, which the channel joins to out
+* and the loop benches break apart from it
+.subckt channel_analog vdd vss vref vrefc vtop pd inn drive out cmpo rst1 rst2 rst3
++ pre1 pre2 pre3 pre4 pre_b1 pre_b2 pre_b3 pre_b4
++ act1 act2 act3 act4 act_b1 act_b2 act_b3 act_b4
++ sel1 sel2 sel3 sel4 sel_b1 sel_b2 sel_b3 sel_b4
 
 * integrator core
-xota   vdd vss vref inn out nbias ota
+xota   vdd vss vref inn drive nbias ota
 xrst   vdd vss pd inn out cr vref rst1 rst2 rst3 rstnet
 xcmp   vdd vss out ref cmpo nbias cmp
 
@@ -13,11 +18,6 @@ xbank  vdd vss pd cr out vrefc t1 t2 t3 t4
 +      act1 act2 act3 act4 act_b1 act_b2 act_b3 act_b4 bank
 xlad   vdd vss vrefc vtop t1 t2 t3 t4 ref sel1 sel2 sel3 sel4 sel_b1 sel_b2 sel_b3 sel_b4 ladder
 
-* segment counter, kit cells
-xcount act1 act2 act3 act4 act_b1 act_b2 act_b3 act_b4 cmpo line
-+      pre1 pre2 pre3 pre4 pre_b1 pre_b2 pre_b3 pre_b4 range seg0 seg1 seg2
-+      sel1 sel2 sel3 sel4 sel_b1 sel_b2 sel_b3 sel_b4 vdd vss seg_counter
-
 * estimated wire loads until the core is drawn
 * pd and inn are short runs inside the core; out and ref cross the bank
 cw_pd   pd   vss 10f
@@ -26,4 +26,14 @@ cw_out  out  vss 40f
 cw_cr   cr   vss 10f
 cw_ref  ref  vss 20f
 cw_cmpo cmpo vss 5f
+.ends
+
+.subckt channel vdd vss vref vrefc vtop pd out rst1 rst2 rst3 line range seg0 seg1 seg2
+xana   vdd vss vref vrefc vtop pd inn out out cmpo rst1 rst2 rst3
++      pre1 pre2 pre3 pre4 pre_b1 pre_b2 pre_b3 pre_b4
++      act1 act2 act3 act4 act_b1 act_b2 act_b3 act_b4
++      sel1 sel2 sel3 sel4 sel_b1 sel_b2 sel_b3 sel_b4 channel_analog
+xcount act1 act2 act3 act4 act_b1 act_b2 act_b3 act_b4 cmpo line
++      pre1 pre2 pre3 pre4 pre_b1 pre_b2 pre_b3 pre_b4 range seg0 seg1 seg2
++      sel1 sel2 sel3 sel4 sel_b1 sel_b2 sel_b3 sel_b4 vdd vss seg_counter
 .ends

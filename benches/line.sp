@@ -1,0 +1,81 @@
+line: whole channel, one line at each test current
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/fixture.spice
+
+.control
+save v(out) v(seg0) v(seg1) v(seg2)
+
+* test currents: mid-segment in the extended range, then one linear
+compose current values 10e-9 50e-9 170e-9 530e-9 1.61e-6 60e-9
+compose extended values 1 1 1 1 1 0
+compose expect values 0 1 2 3 4 0
+
+* nominal polyline: Cint, the bank, the taps
+let cint = 0.2e-12
+compose cbank values 0 0.4e-12 1.2e-12 3.6e-12 10.8e-12
+compose tap values 0.4 0.6 0.8 1.0 1.2 1.4
+let vref_nom = 0.4
+let tint = 2e-6
+let fs_ext = 0.04e-12 * (1 + 3 + 9 + 27 + 81) / tint
+let fs_lin = cint * 1.0 / tint
+
+let vsupply = @vsup[dc]
+let worst = 0
+let misses = 0
+let i = 0
+while i < length(current)
+  let inow = current[i]
+  alter ipd dc = inow
+  if extended[i] > 0.5
+    alter vrange_s dc = vsupply
+  else
+    alter vrange_s dc = 0
+  end
+  tran 1n 2.9u 0 4n
+  let npts = length(v(out))
+  let vo = v(out)[npts-1]
+  let half = vsupply / 2
+  let seg = (v(seg0)[npts-1] > half) + 2 * (v(seg1)[npts-1] > half) + 4 * (v(seg2)[npts-1] > half)
+
+  * charge law with the nominal capacitors
+  let ctot = cint
+  let qpre = 0
+  let nseg = seg
+  if nseg > 4
+    let nseg = 4
+  end
+  let k = 1
+  while k <= nseg
+    let ctot = ctot + cbank[k]
+    let qpre = qpre + cbank[k] * (tap[k] - vref_nom)
+    let k = k + 1
+  end
+  let irec = (ctot * (vo - vref_nom) - qpre) / tint
+  if extended[i] > 0.5
+    let err = 100 * abs(irec - inow) / fs_ext
+  else
+    let err = 100 * abs(irec - inow) / fs_lin
+  end
+  if err > worst
+    let worst = err
+  end
+
+  * segment and output window
+  if seg <> expect[i]
+    let misses = misses + 1
+  else
+    if vo < tap[seg] | vo > tap[seg + 1]
+      let misses = misses + 1
+    end
+  end
+
+  let ina = inow * 1e9
+  echo "current $&ina nA: vout $&vo V, seg $&seg, error $&err % of full scale"
+  destroy all
+  let i = i + 1
+end
+
+echo "err_fs_pct = $&worst"
+echo "seg_errors = $&misses"
+.endc
+.end

@@ -1,0 +1,14 @@
+recovery: output recovery after each capacitor switch at 0.25 uA
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/fixture.spice
+
+.control
+save v(out) v(seg0) v(seg1) v(seg2)
+alter ipd dc = 0.25e-6
+* 8.5 us of integration: the fourth switch comes near 7.4 us at ss_cold
+tran 0.5n 9.4u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata recovery.dat v(out) v(seg0) v(seg1) v(seg2)
+.endc
+.end

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was broken by hand calculation before any design work, with concrete cases worked through it. Each
+finding below is a failing case, its severity, the fix carried by the design (or the reason for none) and the
+test or run that covers it. Rows marked *pending* name a part that is not built yet; those parts stand in
+``signoff/pending`` until they are.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The counter held clear until after integration starts: at 2.5 uA the output crosses t1 about 40 ns in,
+       the only comparator edge falls inside the clear, no capacitor switches and the output rails on Cint.
+     - fatal
+     - line falls at 0.850 us, while rst2 still holds out at Vref + Vos, 0.2 V under t1.
+     - ``line`` at 1.61 uA and ``sat`` at 2.5 uA, every corner; a logic-bench case with the first edge 16 ns
+       after integration starts (*pending*).
+   * - D2
+     - Charge collected between rst1 and rst2 falling stays on pd; every bank capacitor then arrives carrying
+       C_k times that offset, -4.7 % of full scale in segment 4.
+     - fatal
+     - rst2 falls first (0.898 us) while rst1 still clamps pd, then rst1 (0.900 us), then rst3 (0.902 us).
+       rst1 has a half-size dummy and at most 400 Ohm on.
+     - ``line`` at 530 nA and 1.61 uA within 2 % at tt (``function_tt``); model agreement on both sides of the
+       t4 threshold (*pending*).
+   * - D3
+     - pfet_01v8 has a threshold of 1.14 V at ss, -40 C: a pfet_01v8 pair at 0.4 V needs its source above
+       the 1.62 V supply; the comparator's nfet pair has no tail headroom at 0.6 V.
+     - fatal
+     - OTA pair of pfet_01v8_lvt; comparator with complementary lvt pairs.
+     - ``stability``, ``line`` and ``sat`` at ss_cold; ``make crossings`` (ota and cmp benches at ss, 85 C,
+       1.62 V).
+   * - D4
+     - Transmission gates of nfet_01v8 and pfet_01v8 pass nothing from about 0.85 to 1.2 V at ss_cold: t3,
+       t4, the out-side bank switches and the SPDT stall.
+     - fatal
+     - Every switch on out, cr or a tap is a pair of lvt devices sized at its worst pass voltage at ss_cold.
+     - ``bank`` bench on-resistance sweep 0.4 to 1.45 V; ``stability`` (the loop runs through the SPDT).
+   * - D5
+     - A 10 x 10 um cap_mim_m3_1 unit is 206 fF at tt: reconstructing with 200 fF reads -2.9 %.
+     - serious
+     - 9.85 x 9.85 um units, 200.0 fF at tt.
+     - ``bank`` bench prints the unit capacitance at each corner; ``function_tt``.
+   * - D6
+     - At ss_cold the saturation current exceeds the 2.5 uA of the sat bench, so the output never reaches
+       1.4 V within 2 us.
+     - serious
+     - ``sat`` integrates up to 3.0 us and takes I_sat = I t(1.4 V) / T_int.
+     - ``isat_ext``, every corner.
+   * - D7
+     - At 0.25 uA the fourth switch comes after 7 us at ss_cold, after a 7 us recovery run.
+     - serious
+     - ``recovery`` integrates 8.5 us and has no figure unless four switches occur.
+     - ``recovery`` every corner; ``tests/settle.test`` (three-switch case).
+   * - D8
+     - The read lags the charge law by tau_n of the loop and the switches' R_on C, a gain that differs by
+       segment.
+     - serious
+     - GBW of at least 30 MHz into 2 pF; bank switches with equal R_on C_k of at most 5 ns.
+     - ``line`` at 60 nA (linear) and 10 nA within 2 % at tt; model agreement (*pending*).
+   * - D9
+     - An ideal-law model passes its INL by construction while the transistors carry errors such as D2.
+     - serious
+     - The model is to carry every term of the law from its corner's block simulations.
+     - *pending*: the model is not built yet.
+   * - D10
+     - A one-hot select over four taps leaves ref floating at count 4.
+     - minor
+     - The counter saturates at 4 and keeps t4 selected.
+     - ``line`` at 1.61 uA reads segment 4; transistor run of the counter through six edges.
+   * - D11
+     - A tap Thevenin budget of 4 kOhm contradicts the 5 kOhm units.
+     - minor
+     - Budget of 6 kOhm; units stay 5 kOhm.
+     - ``ladder`` bench; ``line`` (precharge settles within the reset).
+   * - D12
+     - Four equal resistors cannot give taps at 0.6, 0.8, 1.0 and 1.2 V between 0.4 and 1.4 V.
+     - minor
+     - Five equal units; the taps, Vref and 1.4 V rule.
+     - ``ladder`` bench prints the taps.
+   * - D13
+     - rst2's kT/C on inn reaches the output gained about 5 and is outside the specification's estimate.
+     - minor
+     - ``noise.dr_db`` follows the specification's estimate; ``noise.dr_rst2_db`` adds the rst2 term.
+     - ``noise`` bench prints both.

@@ -1,0 +1,66 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. benches settle.tcl]
+
+# a ramp of 1 mV/ns per segment slope with a decaying error after each switch
+proc trace {switches amplitudes taus {count_to 4}} {
+    set rows {}
+    set code 0
+    for {set step 0} {$step <= 4000} {incr step} {
+        set time [expr {$step * 1e-9}]
+        set out [expr {0.4 + 0.1e6 * $time}]
+        set code 0
+        foreach switch $switches amplitude $amplitudes tau $taus {
+            if {$time >= $switch} {
+                incr code
+                set out [expr {$out + $amplitude * exp(-($time - $switch) / $tau)}]
+            }
+        }
+        set code [expr {min($code, $count_to)}]
+        set bits [list [expr {($code & 1) * 1.8}] [expr {(($code >> 1) & 1) * 1.8}] [expr {(($code >> 2) & 1) * 1.8}]]
+        lappend rows [concat $time $out $bits]
+    }
+    return $rows
+}
+
+set switches {1.0e-6 1.6e-6 2.2e-6 3.0e-6}
+
+test known-settle {20 mV decaying with 20 ns reaches 2 mV after 46 ns} -body {
+    set rows [trace $switches {0.02 0.02 0.02 0.02} {20e-9 20e-9 20e-9 20e-9}]
+    expr {abs([settle::worst $rows 0.9] - 20e-9 * log(10)) < 1.5e-9}
+} -result 1
+
+test worst-first {the slowest switch first is the one reported} -body {
+    set rows [trace $switches {0.02 0.02 0.02 0.02} {40e-9 10e-9 10e-9 10e-9}]
+    expr {abs([settle::worst $rows 0.9] - 40e-9 * log(10)) < 1.5e-9}
+} -result 1
+
+test worst-last {the slowest switch last is the one reported} -body {
+    set rows [trace $switches {0.02 0.02 0.02 0.02} {10e-9 10e-9 10e-9 40e-9}]
+    expr {abs([settle::worst $rows 0.9] - 40e-9 * log(10)) < 1.5e-9}
+} -result 1
+
+test undershoot {a negative excursion counts the same} -body {
+    set rows [trace $switches {-0.02 -0.02 -0.02 -0.02} {20e-9 20e-9 20e-9 20e-9}]
+    expr {abs([settle::worst $rows 0.9] - 20e-9 * log(10)) < 1.5e-9}
+} -result 1
+
+test clean-switch {a switch with no excursion settles at once} -body {
+    set rows [trace $switches {0 0 0 0} {20e-9 20e-9 20e-9 20e-9}]
+    settle::worst $rows 0.9
+} -result 0.0
+
+test three-switches {a trace with three switches has no figure} -body {
+    set rows [trace $switches {0.02 0.02 0.02 0.02} {20e-9 20e-9 20e-9 20e-9} 3]
+    settle::worst $rows 0.9
+} -returnCodes error -match glob -result {3 capacitor switches*}
+
+test missing-trace {a missing trace has no figure} -body {
+    settle::read_trace [file join [temporaryDirectory] no_such_trace.dat]
+} -returnCodes error -match glob -result {no trace at*}
+
+test garbled-trace {a garbled row has no figure} -body {
+    settle::read_trace [file join [file dirname [info script]] cases recovery_garbled.dat]
+} -returnCodes error -match glob -result {garbled row*}
+
+cleanupTests
