@@ -64,6 +64,9 @@ echo "t2_v = $&t2v"
 echo "t3_v = $&t3v"
 echo "t4_v = $&t4v"
 echo "ladder_ua = $&iua"
+* thevenin at t2 and t3 (2 units against 3)
+let rth = (v(vtop) - v(vrefc)) / (-i(vtp)) * 6 / 25 / 1000
+echo "tap_rth_kohm = $&rth"
 let step_mv = (t4v - t1v) / 3 * 1000
 echo "tap_step_mv = $&step_mv"
 * on-resistance of each tap's gate, at the tap's own pass voltage

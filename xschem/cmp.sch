@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 1220 30 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l20 sig_type=std_logic lab=vss}
 T {n pair tail 10 uA} 1260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MN1
-W=4
+W=8
 L=0.5
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -116,9 +116,9 @@ C {devices/lab_pin.sym} 1520 -30 2 0 {name=l21 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 1520 30 2 0 {name=l23 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 1520 0 2 0 {name=l24 sig_type=std_logic lab=vss}
-T {lvt: works down to ~0.6 V common mode} 1560 40 0 0 0.2 0.2 {}
+T {lvt, 8/0.5: on from ~0.6 V common mode at ss_cold} 1560 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=MN2
-W=4
+W=8
 L=0.5
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 920 280 2 0 {name=l37 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l38 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 920 220 2 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 250 2 0 {name=l40 sig_type=std_logic lab=vdd}
-T {copies fold the n pair into the summing mirror} 960 290 0 0 0.2 0.2 {}
+T {copies carry the n pair into the summing mirror} 960 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 250 0 0 {name=MCB
 W=2
 L=1
@@ -274,8 +274,8 @@ C {devices/lab_pin.sym} 580 500 0 0 {name=l58 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 620 470 2 0 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 500 2 0 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 500 0 0 {name=MP1
-W=8
-L=0.5
+W=4
+L=1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -290,10 +290,10 @@ C {devices/lab_pin.sym} 920 530 2 0 {name=l61 sig_type=std_logic lab=l}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l62 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 920 470 2 0 {name=l63 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 920 500 2 0 {name=l64 sig_type=std_logic lab=vdd}
-T {lvt: works up to ~1.0 V common mode at ss_cold} 960 540 0 0 0.2 0.2 {}
+T {lvt: on up to ~1.0 V at ss_cold; long, not wide: small drain on r} 960 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 500 0 0 {name=MP2
-W=8
-L=0.5
+W=4
+L=1
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -308,7 +308,7 @@ C {devices/lab_pin.sym} 1220 530 2 0 {name=l65 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l66 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1220 470 2 0 {name=l67 sig_type=std_logic lab=tp}
 C {devices/lab_pin.sym} 1220 500 2 0 {name=l68 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MML
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 500 0 0 {name=MML
 W=2
 L=1
 nf=1 mult=1
@@ -318,7 +318,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 470 2 0 {name=l69 sig_type=std_logic lab=l}
@@ -326,7 +326,7 @@ C {devices/lab_pin.sym} 1480 500 0 0 {name=l70 sig_type=std_logic lab=l}
 C {devices/lab_pin.sym} 1520 530 2 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 500 2 0 {name=l72 sig_type=std_logic lab=vss}
 T {both pairs sum here, so either alone keeps it biased} 1560 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=MMR
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 750 0 0 {name=MMR
 W=2
 L=1
 nf=1 mult=1
@@ -336,16 +336,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 720 2 0 {name=l73 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l74 sig_type=std_logic lab=l}
 C {devices/lab_pin.sym} 20 780 2 0 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 750 2 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 750 0 0 {name=MS
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 750 0 0 {name=MS
 W=1
-L=1
+L=0.25
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -353,14 +353,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 720 2 0 {name=l77 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 280 750 0 0 {name=l78 sig_type=std_logic lab=r}
 C {devices/lab_pin.sym} 320 780 2 0 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 750 2 0 {name=l80 sig_type=std_logic lab=vss}
-T {half the mirror density: trips just under v(l)} 360 790 0 0 0.2 0.2 {}
+T {w/l 4: trips near v(l) with a small gate on r} 360 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 750 0 0 {name=MSL
 W=2
 L=1
@@ -378,9 +378,9 @@ C {devices/lab_pin.sym} 620 780 2 0 {name=l81 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 580 750 0 0 {name=l82 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 620 720 2 0 {name=l83 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 750 2 0 {name=l84 sig_type=std_logic lab=vdd}
-T {2.5 uA load; off-state pulls s up} 660 790 0 0 0.2 0.2 {}
+T {2.5 uA: sets only the return-low slew} 660 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 750 0 0 {name=MIN
-W=1
+W=0.5
 L=0.15
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -398,7 +398,7 @@ C {devices/lab_pin.sym} 920 780 2 0 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 750 2 0 {name=l88 sig_type=std_logic lab=vss}
 T {inverter drives one flip-flop clock} 960 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=MIP
-W=2
+W=1
 L=0.15
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 1520 -30 2 0 {name=l16 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l17 sig_type=std_logic lab=sel1}
 C {devices/lab_pin.sym} 1520 30 2 0 {name=l18 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 1520 0 2 0 {name=l19 sig_type=std_logic lab=vss}
-T {lvt: passes up to ~1.0 V at ss_cold} 1560 40 0 0 0.2 0.2 {}
+T {lvt, 4/0.15: n side passes up to ~1.0 V at ss_cold} 1560 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 250 0 0 {name=MP1
 W=8
 L=0.35
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 20 280 2 0 {name=l20 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l21 sig_type=std_logic lab=sel1_b}
 C {devices/lab_pin.sym} 20 220 2 0 {name=l22 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 20 250 2 0 {name=l23 sig_type=std_logic lab=vdd}
-T {lvt; 4/8 keeps r_on <= 4k at 0.8 V ss_cold} 60 290 0 0 0.2 0.2 {}
+T {lvt, 8/0.35: r_on <= 3k at 0.8 V, ss_cold} 60 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 250 0 0 {name=MN2
 W=4
 L=0.15

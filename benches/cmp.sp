@@ -1,0 +1,140 @@
+cmp: delay on a 12.5 mV/ns ramp through each tap, return low after the reference steps, offset, quiescent current
+
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+vdd vdd 0 {vdd}
+* the flip-flop has its own supply, so that i(vdd) is the comparator's alone
+vddl vddl 0 {vdd}
+
+* nbias as the ota's bias core makes it: 10 uA into a diode-connected nfet_01v8 2/1
+ib 0 nbias 10u
+xbd nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* inp: the ota output (low impedance). 0..250 ns: 0.4 V, then 12.5 mV/ns to 1.3 V, crossing the taps
+* at 116, 132, 148, 164 ns. 250 ns on: per tap, 0.1 mV/ns from tap - 25 mV to tap + 25 mV.
+vinp inp0 0 pwl(0n 0.4 100n 0.4 172n 1.3 260n 1.3 261n 0.575 300n 0.575 800n 0.625 860n 0.625
++ 861n 0.775 900n 0.775 1400n 0.825 1460n 0.825 1461n 0.975 1500n 0.975 2000n 1.025 2060n 1.025
++ 2061n 1.175 2100n 1.175 2600n 1.225)
+rinp inp0 inp 100
+* inn: the selected tap through the ladder's thevenin and the mux switch. The reference steps
+* to the next tap 6 ns after each crossing, as the counter does after outp rises.
+vinn inn0 0 pwl(0n 0.6 122n 0.6 122.5n 0.8 138n 0.8 138.5n 1 154n 1 154.5n 1.2 250n 1.2 251n 0.6
++ 850n 0.6 851n 0.8 1450n 0.8 1451n 1 2050n 1 2051n 1.2)
+rinn inn0 inn 9k
+* mux junctions and wire
+cinn inn 0 20f
+
+x1 vdd 0 inp inn outp nbias cmp
+
+* load: one kit flip-flop's clock input plus wire
+xff outp 0 vddl 0 0 vddl vddl q sky130_fd_sc_hd__dfrtp_1
+cw outp 0 5f
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(vdd) i(vdd)
+tran 0.05n 2600n
+let vthv = 0.5 * v(vdd)[0]
+set vth = "$&vthv"
+
+* delay: from inp crossing the tap to outp at vdd/2
+meas tran tr1 when v(outp)=$vth rise=1 from=100n to=250n
+meas tran tr2 when v(outp)=$vth rise=2 from=100n to=250n
+meas tran tr3 when v(outp)=$vth rise=3 from=100n to=250n
+meas tran tr4 when v(outp)=$vth rise=4 from=100n to=250n
+meas tran tx1 when v(inp)=0.6 rise=1 from=100n to=250n
+meas tran tx2 when v(inp)=0.8 rise=1 from=100n to=250n
+meas tran tx3 when v(inp)=1.0 rise=1 from=100n to=250n
+meas tran tx4 when v(inp)=1.2 rise=1 from=100n to=250n
+let d1 = (tr1 - tx1) * 1e9
+let d2 = (tr2 - tx2) * 1e9
+let d3 = (tr3 - tx3) * 1e9
+let d4 = (tr4 - tx4) * 1e9
+echo "delay_t1_ns = $&d1"
+echo "delay_t2_ns = $&d2"
+echo "delay_t3_ns = $&d3"
+echo "delay_t4_ns = $&d4"
+let dmax = max(max(d1, d2), max(d3, d4))
+echo "delay_ns = $&dmax"
+
+* return low after the reference steps by 0.2 V (steps at 122, 138, 154 ns)
+meas tran tf1 when v(outp)=$vth fall=1 from=100n to=250n
+meas tran tf2 when v(outp)=$vth fall=2 from=100n to=250n
+meas tran tf3 when v(outp)=$vth fall=3 from=100n to=250n
+let f1 = (tf1 - 122n) * 1e9
+let f2 = (tf2 - 138n) * 1e9
+let f3 = (tf3 - 154n) * 1e9
+let fmax = max(max(f1, f2), f3)
+echo "return_low_ns = $&fmax"
+* outp must be back under 10% of vdd before inp reaches the next tap
+meas tran lo1 max v(outp) from=130n to=131n
+meas tran lo2 max v(outp) from=146n to=147n
+meas tran lo3 max v(outp) from=162n to=163n
+let lomax = max(max(lo1, lo2), lo3) / v(vdd)[0]
+echo "outp_before_next_tap_rel = $&lomax"
+* exactly four rising edges in the fast ramp: no double firing
+let above = pos(v(outp) - $vth)
+let edges = 0
+let n = 0
+let ilen = length(above)
+let tv = time
+while n < ilen - 1
+  if tv[n] > 100n
+    if tv[n] < 250n
+      let m = n + 1
+      if above[m] > above[n]
+        let edges = edges + 1
+      end
+    end
+  end
+  let n = n + 1
+end
+echo "rising_edges = $&edges"
+
+* offset at each tap from a 0.1 mV/ns ramp
+meas tran ts1 when v(outp)=$vth rise=1 from=300n to=850n
+meas tran ts2 when v(outp)=$vth rise=1 from=900n to=1450n
+meas tran ts3 when v(outp)=$vth rise=1 from=1500n to=2050n
+meas tran ts4 when v(outp)=$vth rise=1 from=2100n to=2600n
+meas tran pi1 find v(inp) at=ts1
+meas tran pi2 find v(inp) at=ts2
+meas tran pi3 find v(inp) at=ts3
+meas tran pi4 find v(inp) at=ts4
+meas tran ni1 find v(inn) at=ts1
+meas tran ni2 find v(inn) at=ts2
+meas tran ni3 find v(inn) at=ts3
+meas tran ni4 find v(inn) at=ts4
+let o1 = (pi1 - ni1) * 1000
+let o2 = (pi2 - ni2) * 1000
+let o3 = (pi3 - ni3) * 1000
+let o4 = (pi4 - ni4) * 1000
+echo "offset_t1_mv = $&o1"
+echo "offset_t2_mv = $&o2"
+echo "offset_t3_mv = $&o3"
+echo "offset_t4_mv = $&o4"
+let omax = max(max(abs(o1), abs(o2)), max(abs(o3), abs(o4)))
+echo "offset_mv = $&omax"
+
+* quiescent current, output low and high, at the ends and in the middle of the input range
+meas tran iq1 avg i(vdd) from=50n to=100n
+meas tran iq2 avg i(vdd) from=200n to=250n
+meas tran iq3 avg i(vdd) from=870n to=900n
+meas tran iq4 avg i(vdd) from=1410n to=1450n
+meas tran iq5 avg i(vdd) from=1470n to=1500n
+meas tran iq6 avg i(vdd) from=2010n to=2050n
+let iq = -1e6 * min(min(iq1, iq2), min(min(iq3, iq4), min(iq5, iq6)))
+let iqa = -1e6 * iq1
+let iqb = -1e6 * iq2
+let iqc = -1e6 * iq3
+let iqd = -1e6 * iq4
+let iqe = -1e6 * iq5
+let iqf = -1e6 * iq6
+echo "iq_0p5v_low_ua = $&iqa"
+echo "iq_1p25v_high_ua = $&iqb"
+echo "iq_0p8v_low_ua = $&iqc"
+echo "iq_0p8v_high_ua = $&iqd"
+echo "iq_1p0v_low_ua = $&iqe"
+echo "iq_1p0v_high_ua = $&iqf"
+echo "iq_ua = $&iq"
+.endc
+.end
