@@ -23,48 +23,54 @@ let vsupply = @vsup[dc]
 let worst = 0
 let misses = 0
 let i = 0
-while i < length(current)
+while i lt length(current)
   let inow = current[i]
   alter ipd dc = inow
-  if extended[i] > 0.5
+  if extended[i] gt 0.5
     alter vrange_s dc = vsupply
   else
     alter vrange_s dc = 0
   end
-  tran 1n 2.9u 0 4n
+  tran 0.5n 2.9u 0 0.5n
   let npts = length(v(out))
   let vo = v(out)[npts-1]
   let half = vsupply / 2
-  let seg = (v(seg0)[npts-1] > half) + 2 * (v(seg1)[npts-1] > half) + 4 * (v(seg2)[npts-1] > half)
+  let seg = (v(seg0)[npts-1] gt half) + 2 * (v(seg1)[npts-1] gt half) + 4 * (v(seg2)[npts-1] gt half)
 
   * charge law with the nominal capacitors
   let ctot = cint
   let qpre = 0
   let nseg = seg
-  if nseg > 4
+  if nseg gt 4
     let nseg = 4
   end
   let k = 1
-  while k <= nseg
+  while k le nseg
     let ctot = ctot + cbank[k]
     let qpre = qpre + cbank[k] * (tap[k] - vref_nom)
     let k = k + 1
   end
   let irec = (ctot * (vo - vref_nom) - qpre) / tint
-  if extended[i] > 0.5
+  if extended[i] gt 0.5
     let err = 100 * abs(irec - inow) / fs_ext
   else
     let err = 100 * abs(irec - inow) / fs_lin
   end
-  if err > worst
+  if err gt worst
     let worst = err
   end
 
-  * segment and output window
-  if seg <> expect[i]
+  * segment and output window: between its taps, or Vref to 1.4 V in the linear range
+  if seg ne expect[i]
     let misses = misses + 1
   else
-    if vo < tap[seg] | vo > tap[seg + 1]
+    let lo = tap[0]
+    let hi = tap[5]
+    if extended[i] gt 0.5
+      let lo = tap[seg]
+      let hi = tap[seg + 1]
+    end
+    if vo lt lo | vo gt hi
       let misses = misses + 1
     end
   end

@@ -6,7 +6,7 @@ linfs: linear-range full scale, time to 1.4 V at 150 nA
 save v(out)
 alter ipd dc = 150e-9
 alter vrange_s dc = 0
-tran 1n 3.9u 0 4n
+tran 0.5n 3.9u 0 0.5n
 meas tran tfull when v(out)=1.4 rise=1
 let ifs = 150e-9 * (tfull - 0.9e-6) / 2e-6 * 1e9
 echo "ifs_na = $&ifs"

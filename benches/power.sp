@@ -5,7 +5,7 @@ power: quiescent supply power over one dark line
 .control
 save i(vsup)
 * a transient, not an operating point: a failed one would leave the latches undefined
-tran 1n 3u 0 4n
+tran 0.5n 3u 0 0.5n
 meas tran iavg avg i(vsup) from=0 to=3u
 let pq = -iavg * @vsup[dc] * 1e3
 echo "pq_mw = $&pq"

@@ -17,44 +17,57 @@ vlo lo_s 0 dc 0
 rlo lo_s lo 200
 
 * reset: rst1, rst2, rst3 on, bank precharging, t1 selected
-xr vdd 0 vref vrefc vtop pdr innr dr or cr_o hi hi hi
+xrst vdd 0 vref vrefc vtop pd_rst inn_rst drv_rst out_rst cmp_rst hi hi hi
 + hi hi hi hi lo lo lo lo  lo lo lo lo hi hi hi hi  hi lo lo lo lo hi hi hi channel_analog
-vir or dr dc 0 ac 1
-cpdr pdr 0 0.5p
-clr or 0 1p
+vi_rst out_rst drv_rst dc 0 ac 1
+ii_rst 0 out_rst dc 0 ac 0
+cpd_rst pd_rst 0 0.5p
+cl_rst out_rst 0 1p
 
 * integrating on Cint alone
-xa vdd 0 vref vrefc vtop pda inna da oa ca_o lo lo lo
+xone vdd 0 vref vrefc vtop pd_one inn_one drv_one out_one cmp_one lo lo lo
 + hi hi hi hi lo lo lo lo  lo lo lo lo hi hi hi hi  hi lo lo lo lo hi hi hi channel_analog
-via oa da dc 0 ac 1
-cpda pda 0 0.5p
-cla oa 0 1p
-* dc paths only, open above a few kHz
-rdca1 oa inna 1t noisy=0
-rdca2 pda vref 1t noisy=0
+vi_one out_one drv_one dc 0 ac 1
+ii_one 0 out_one dc 0 ac 0
+cpd_one pd_one 0 0.5p
+cl_one out_one 0 1p
+* dc paths only, open above a few hundred Hz
+rdc_one_out out_one inn_one 1g noisy=0
+rdc_one_pd pd_one vref 1g noisy=0
 
 * integrating with all four capacitors
-xb vdd 0 vref vrefc vtop pdb innb db ob cb_o lo lo lo
+xall vdd 0 vref vrefc vtop pd_all inn_all drv_all out_all cmp_all lo lo lo
 + lo lo lo lo hi hi hi hi  hi hi hi hi lo lo lo lo  lo lo lo hi hi hi hi lo channel_analog
-vib ob db dc 0 ac 1
-cpdb pdb 0 0.5p
-clb ob 0 1p
-rdcb1 ob innb 1t noisy=0
-rdcb2 pdb vref 1t noisy=0
+vi_all out_all drv_all dc 0 ac 1
+ii_all 0 out_all dc 0 ac 0
+cpd_all pd_all 0 0.5p
+cl_all out_all 0 1p
+rdc_all_out out_all inn_all 1g noisy=0
+rdc_all_pd pd_all vref 1g noisy=0
 
 .control
+* middlebrook's double injection: a voltage run, then a current run
 ac dec 40 10k 2g
+foreach loop rst one all
+  let tv_$loop = -v(drv_$loop) / v(out_$loop)
+  alter vi_$loop acmag = 0
+  alter ii_$loop acmag = 1
+end
+ac dec 40 10k 2g
+
 let worst = 1000
-foreach loop r a b
-  let t = -v(d$loop) / v(o$loop)
-  let tdb = db(t)
-  let tph = 180 / pi * cph(t)
-  meas ac fu_$loop when tdb=0 fall=1
-  meas ac ph_$loop find tph at=fu_$loop
+foreach loop rst one all
+  let ti = i(vi_$loop) / (1 - i(vi_$loop))
+  let tv = ac1.tv_$loop
+  let gain = (tv * ti - 1) / (tv + ti + 2)
+  let gain_db = db(gain)
+  let gain_ph = 180 / pi * cph(gain)
+  meas ac fu_$loop when gain_db=0 fall=1
+  meas ac ph_$loop find gain_ph at=fu_$loop
   let pm = 180 + ph_$loop
   let fmhz = fu_$loop / 1e6
   echo "loop $loop: unity gain at $&fmhz MHz, phase margin $&pm deg"
-  if pm < worst
+  if pm lt worst
     let worst = pm
   end
 end

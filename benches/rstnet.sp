@@ -1,0 +1,107 @@
+rstnet: switch resistance, break before make, charge injection
+.param vr=0.4
+vdd vdd 0 {vdd}
+vref vref 0 {vr}
+
+* dc: rst1 and the spdt out side
+vo out1 0 0.4
+vr1 r1on 0 {vdd}
+ipd1 pd1 0 10u
+icr1 0 cr1 1u
+x1 vdd 0 pd1 inn1 out1 cr1 vref r1on 0 0 rstnet
+
+* dc: spdt vref side and rst2
+vo2 out2 0 {vr}
+ipd2 pd2 0 0
+icr2 0 cr2 1u
+iinn2 inn2 0 1u
+x2 vdd 0 pd2 inn2 out2 cr2 vref 0 r1on r1on rstnet
+
+* charge injection: rst2 opens at 100 ns, rst1 at 300 ns, rst3 at 302 ns
+vdd3 vdd3 0 {vdd}
+vref3 vref3a 0 {vr}
+rref3 vref3a vref3 20
+vo3 out3a 0 {vr}
+ro3 out3a out3 100
+cl3 out3 0 1p
+cpd3 pd3 0 0.5p
+cint3 pd3 cr3 0.2p
+* ota input pair, seen through its tail
+cota3 inn3 vref3 0.3p
+vg1 g1 0 pulse({vdd} 0 300n 0.5n 0.5n 1u 2u)
+vg2 g2 0 pulse({vdd} 0 100n 0.5n 0.5n 1u 2u)
+vg3 g3 0 pulse({vdd} 0 302n 0.5n 0.5n 1u 2u)
+rg1 g1 rst1c 200
+rg2 g2 rst2c 200
+rg3 g3 rst3c 200
+* known 1 fC into inn (200 ns) and into pd (400 ns)
+iq1 0 inn3 pulse(0 1u 200n 0.1n 0.1n 0.9n 2u)
+iq2 0 pd3 pulse(0 1u 400n 0.1n 0.1n 0.9n 2u)
+x3 vdd3 0 pd3 inn3 out3 cr3 vref3 rst1c rst2c rst3c rstnet
+
+* break before make: cr pulled to 0.7 V through 10k, vref side 0.4 V, out side 1.0 V
+vb4 vb4 0 0.7
+rb4 vb4 cr4 10k
+vr4 vref4 0 {vr}
+vo4 out4a 0 1.0
+ro4 out4a out4 100
+vg4 g4 0 pulse({vdd} 0 100n 0.5n 0.5n 100n 1u)
+rg4 g4 rst3d 200
+x4 vdd 0 vref4 inn4 out4 cr4 vref4 0 0 rst3d rstnet
+
+.control
+set num_threads=1
+save v(pd1) v(out1) v(cr1) v(cr2) v(inn2) v(out2) v(vref)
+dc vo 0.4 1.45 0.01
+let ron_sp = (v(cr1) - v(out1)) / 1u
+meas dc ron_spdt_max max ron_sp
+let rr1 = (v(vref) - v(pd1)) / 10u
+let rsv = (v(cr2) - v(vref)) / 1u
+let rr2 = (v(out2) - v(inn2)) / 1u
+let ron_rst1 = rr1[0]
+let ron_sv = rsv[0]
+let ron_r2 = rr2[0]
+echo "ron_rst1_ohm = $&ron_rst1"
+echo "ron_spdt_ohm = $&ron_spdt_max"
+echo "ron_spdt_vref_ohm = $&ron_sv"
+echo "ron_rst2_ohm = $&ron_r2"
+
+save v(inn3) v(pd3) i(vdd3) i(vr4) i(vo4)
+tran 20p 600n 0 20p
+meas tran inn_a find v(inn3) at=99n
+meas tran inn_b find v(inn3) at=150n
+meas tran inn_c find v(inn3) at=199n
+meas tran inn_d find v(inn3) at=250n
+meas tran pd_a find v(pd3) at=299n
+meas tran pd_b find v(pd3) at=350n
+meas tran pd_c find v(pd3) at=399n
+meas tran pd_d find v(pd3) at=450n
+let cinn = 1f / (inn_d - inn_c)
+let cpd = 1f / (pd_d - pd_c)
+let q2 = (inn_b - inn_a) * cinn * 1e15
+let q1 = (pd_b - pd_a) * cpd * 1e15
+let cinn_ff = cinn * 1e15
+let cpd_ff = cpd * 1e15
+echo "qinj_rst2_fc = $&q2"
+echo "qinj_rst1_fc = $&q1"
+echo "cinn_ff = $&cinn_ff"
+echo "cpd_ff = $&cpd_ff"
+meas tran iq avg i(vdd3) from=150n to=290n
+let iq_ua = -iq * 1e6
+echo "iq_ua = $&iq_ua"
+
+* a side counts as off below 10 % of its 30 uA on current (about 100k)
+let ivr = abs(i(vr4))
+let ivo = abs(i(vo4))
+meas tran t_vr_off when ivr=3u fall=1 from=90n
+meas tran t_vo_on when ivo=3u rise=1 from=90n
+meas tran t_vo_off when ivo=3u fall=1 from=190n
+meas tran t_vr_on when ivr=3u rise=1 from=190n
+let gap_fall = (t_vo_on - t_vr_off) * 1e9
+let gap_rise = (t_vr_on - t_vo_off) * 1e9
+let bbm = min(gap_fall, gap_rise)
+echo "bbm_fall_ns = $&gap_fall"
+echo "bbm_rise_ns = $&gap_rise"
+echo "bbm_ns = $&bbm"
+.endc
+.end
