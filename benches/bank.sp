@@ -188,9 +188,10 @@ tran 20p 600n 0 20p
 meas tran vddv find v(vdd) at=50n
 meas tran q7 integ i(vpd7) from=495n to=560n
 meas tran q8 integ i(vpd8) from=495n to=560n
-* charge out of pd lands on cint + c1 of an ideal integrator
-let step_c1_mv = q7 / (3 * ac1.cu) * 1e3
-let step_c1_off20_mv = q8 / (3 * ac1.cu) * 1e3
+* out step of an ideal integrator: charge pushed onto pd over cint + c1
+* (20 mV late gives -13.3 mV by the charge law)
+let step_c1_mv = -q7 / (3 * ac1.cu) * 1e3
+let step_c1_off20_mv = -q8 / (3 * ac1.cu) * 1e3
 let qsw_c1_fc = q7 * 1e15
 echo "qsw_c1_fc = $&qsw_c1_fc"
 echo "step_c1_mv = $&step_c1_mv"

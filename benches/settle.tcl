@@ -6,6 +6,7 @@ namespace eval settle {
     variable fit_start 250e-9
     variable fit_guard 10e-9
     variable fit_span 1e-6
+    variable code_hold 2e-9
 }
 
 proc settle::read_trace {path} {
@@ -50,18 +51,27 @@ proc settle::code {row half} {
     return [expr {($b0 > $half) + 2 * ($b1 > $half) + 4 * ($b2 > $half)}]
 }
 
-# times at which the segment code steps up
+# times at which the segment code steps up; the counter's bits change a fraction of a
+# nanosecond apart, so a code counts only once it has held for code_hold
 proc settle::switches {rows half} {
+    variable code_hold
     set times {}
-    set previous [code [lindex $rows 0] $half]
+    set accepted [code [lindex $rows 0] $half]
+    set candidate $accepted
+    set since [lindex $rows 0 0]
     foreach row $rows {
+        set time [lindex $row 0]
         set now [code $row $half]
-        if {$now != $previous} {
-            if {$now != $previous + 1} {
-                error "segment code jumps from $previous to $now at [lindex $row 0]"
+        if {$now != $candidate} {
+            set candidate $now
+            set since $time
+        }
+        if {$candidate != $accepted && $time - $since >= $code_hold} {
+            if {$candidate != $accepted + 1} {
+                error "segment code steps from $accepted to $candidate at $since"
             }
-            lappend times [lindex $row 0]
-            set previous $now
+            lappend times $since
+            set accepted $candidate
         }
     }
     return $times

@@ -45,6 +45,22 @@ test undershoot {a negative excursion counts the same} -body {
     expr {abs([settle::worst $rows 0.9] - 20e-9 * log(10)) < 1.5e-9}
 } -result 1
 
+test transitional-code {a code seen for a fraction of a nanosecond is not a switch} -body {
+    set rows [trace $switches {0.02 0.02 0.02 0.02} {20e-9 20e-9 20e-9 20e-9}]
+    set index [expr {int(round(1.6e-6 / 1e-9))}]
+    lset rows $index 3 0.0
+    expr {abs([settle::worst $rows 0.9] - 20e-9 * log(10)) < 1.5e-9}
+} -result 1
+
+test code-falls {a code that falls back and holds has no figure} -body {
+    set rows [trace $switches {0.02 0.02 0.02 0.02} {20e-9 20e-9 20e-9 20e-9}]
+    for {set step 1700} {$step < 1710} {incr step} {
+        lset rows $step 2 0.0
+        lset rows $step 3 0.0
+    }
+    settle::worst $rows 0.9
+} -returnCodes error -match glob -result {segment code steps from 2 to 0*}
+
 test clean-switch {a switch with no excursion settles at once} -body {
     set rows [trace $switches {0 0 0 0} {20e-9 20e-9 20e-9 20e-9}]
     settle::worst $rows 0.9
