@@ -1,6 +1,5 @@
 cmp: delay on a 12.5 mV/ns ramp through each tap, return low after the reference steps, offset, quiescent current
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 * the flip-flop has its own supply, so that i(vdd) is the comparator's alone

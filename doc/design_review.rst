@@ -93,3 +93,35 @@ Plan review
      - minor
      - ``noise.dr_db`` follows the specification's estimate; ``noise.dr_rst2_db`` adds the rst2 term.
      - ``noise`` bench prints both.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The output and seg are read at 2.900 us while the counter may still step. With a comparator offset of
+       +20 mV and 0.854 uA at tt the count goes from 3 to 4 just before the read, so seg reads 4 with the output
+       still near 1.22 V (+4.5 % of full scale), and a flip-flop sampling during 011 to 100 can capture 000.
+       The transistor-level recovery run at tt shows the step from 3 to 4 passing through code 000 for about
+       0.1 ns, so the case holds for this design.
+     - serious
+     - Open. The fix is an input that stops counting from 150 ns before the read until line rises, and a
+       count that changes one bit per step. Both change the channel's pins and the segment encoding, which
+       needs a review of the changed plan first.
+     - ``signoff/pending`` (``read_window``); recovery trace at tt.
+   * - R2
+     - The plan draws ota, rstnet and cmp as three separate layouts, so the inn, pd and out wires between them
+       are never drawn, checked or extracted; 6 fF from out to inn moves pd by 10 mV per volt of output and
+       gives about 1.6 % INL.
+     - serious
+     - Not built yet: the core is to be placed and routed as one cell with DRC and LVS, and its extraction
+       used for the rows marked extracted.
+     - ``signoff/pending`` (``core_layout``).
