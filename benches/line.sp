@@ -23,7 +23,7 @@ let vsupply = @vsup[dc]
 let worst = 0
 let misses = 0
 let i = 0
-while i lt length(current)
+foreach tag 10n 50n 170n 530n 1610n 60n_linear
   let inow = current[i]
   alter ipd dc = inow
   if extended[i] gt 0.5
@@ -75,8 +75,9 @@ while i lt length(current)
     end
   end
 
-  let ina = inow * 1e9
-  echo "current $&ina nA: vout $&vo V, seg $&seg, error $&err % of full scale"
+  echo "vout_$tag = $&vo"
+  echo "seg_$tag = $&seg"
+  echo "err_$tag = $&err"
   destroy all
   let i = i + 1
 end
