@@ -787,25 +787,27 @@ C {devices/lab_pin.sym} 280 -110 0 0 {name=l143 sig_type=std_logic lab=vss}
 N 280 -160 300 -160 {lab=vss}
 C {devices/lab_pin.sym} 300 -160 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {about 25u idle at tt} 300 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -160 0 0 {name=CC1 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -160 0 0 {name=CC1 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 N 520 -190 520 -210 {lab=out}
 C {devices/lab_pin.sym} 520 -210 0 0 {name=l145 sig_type=std_logic lab=out}
 N 520 -130 520 -110 {lab=zn}
 C {devices/lab_pin.sym} 520 -110 0 0 {name=l146 sig_type=std_logic lab=zn}
-C {sky130_fd_pr/res_high_po.sym} 780 -160 0 0 {name=RZ1 W=0.69 L=34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 780 -160 0 0 {name=RZ1 W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
 N 780 -190 780 -210 {lab=zn}
 C {devices/lab_pin.sym} 780 -210 0 0 {name=l147 sig_type=std_logic lab=zn}
 N 780 -130 780 -110 {lab=n}
 C {devices/lab_pin.sym} 780 -110 0 0 {name=l148 sig_type=std_logic lab=n}
 N 760 -160 740 -160 {lab=vss}
 C {devices/lab_pin.sym} 740 -160 0 0 {name=l149 sig_type=std_logic lab=vss}
+T {n gate: direct fold path, larger miller share} 560 -120 0 0 0.2 0.2 {}
 T {nulling} 820 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -160 0 0 {name=CC2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+T {p gate: behind the mirror pole} 1080 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -160 0 0 {name=CC2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 N 1040 -190 1040 -210 {lab=out}
 C {devices/lab_pin.sym} 1040 -210 0 0 {name=l150 sig_type=std_logic lab=out}
 N 1040 -130 1040 -110 {lab=zp}
 C {devices/lab_pin.sym} 1040 -110 0 0 {name=l151 sig_type=std_logic lab=zp}
-C {sky130_fd_pr/res_high_po.sym} 1300 -160 0 0 {name=RZ2 W=0.69 L=34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -160 0 0 {name=RZ2 W=0.69 L=32 model=res_high_po spiceprefix=X mult=1}
 N 1300 -190 1300 -210 {lab=zp}
 C {devices/lab_pin.sym} 1300 -210 0 0 {name=l152 sig_type=std_logic lab=zp}
 N 1300 -130 1300 -110 {lab=p}
