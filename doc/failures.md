@@ -65,3 +65,7 @@ rst1 at W = 4.5 gave 474 Ohm at ss, 85 C, 1.62 V, over 400 Ohm. It stays at W = 
 ## Break-before-make gap read negative
 
 A 1 % current threshold caught the off side's coupling and leakage tail and read -1.1 ns at ff_hot. The bench now counts a side as off below 10 % of its on current; the gap is 0.69 ns at ff_hot.
+
+## Reset-loop phase margin at ff_hot
+
+The reset loop (beta = 1 through rst2) had 59.3 degrees at ff_hot against 60. At ff_hot the cascodes carry 2.9 uA, the long PMOS mirror makes a pole near 33 MHz in the path to the output PMOS gate, and the low resistors and capacitors push the crossover to 44 MHz. The Miller capacitance is now split unequally: 21 x 21 um with 0.69 x 40 um nulling on the NMOS gate, which the fold drives directly, and 16 x 16 um with 0.69 x 32 um on the PMOS gate. The margin is 65.3, 74.3 and 66.6 degrees at tt, ss_cold and ff_hot. A larger split (24 x 24 um) reached 68.5 degrees but made a pole-zero doublet that stretched the recovery to 64 ns, and was dropped.
