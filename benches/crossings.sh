@@ -4,7 +4,7 @@ set -uo pipefail
 out=${1:-doc/crossings.md}
 config=benches/crossings.toml
 corners="ss_hot_low ff_cold_low ss_rc_low ff_rc_high"
-benches="ota startup cmp ladder bank rstnet"
+benches="ota startup cmp ladder bank rstnet stability line"
 
 {
     echo "# Crossings"
