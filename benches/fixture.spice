@@ -1,14 +1,6 @@
 * channel fixture: supply, references, line phases, photodiode and loads
 
-* supply and references through their source impedances
-vsup    vsup    0 dc {vdd}
-rsup    vsup    vdd 1
-vref_s  vref_s  0 dc 0.4
-rref    vref_s  vref 20
-vrefc_s vrefc_s 0 dc 0.4
-rrefc   vrefc_s vrefc 20
-vtop_s  vtop_s  0 dc 1.4
-rtop    vtop_s  vtop 20
+.include $ROOT/benches/supplies.spice
 
 * line phases: line 0.850 us, rst2 0.898 us, rst1 0.900 us, rst3 0.902 us
 vline_s line_s 0 pwl(0 {vdd} 850n {vdd} 850.5n 0)

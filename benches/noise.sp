@@ -2,12 +2,6 @@ noise: dynamic range estimate from .noise in segment 0, kT of the integration no
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
 
-* control levels through 200 Ohm
-vhi hi_s 0 dc {vdd}
-rhi hi_s hi 200
-vlo lo_s 0 dc 0
-rlo lo_s lo 200
-
 * the copies below have their own references so that the channel's stay unloaded
 vref_x  vref_xs  0 dc 0.4
 rref_x  vref_xs  vref_x 20

@@ -1,14 +1,6 @@
 reset: output reset error of the core after offset cancellation, dark
 .include $ROOT/spice/channel.spice
-
-vsup    vsup    0 dc {vdd}
-rsup    vsup    vdd 1
-vref_s  vref_s  0 dc 0.4
-rref    vref_s  vref 20
-vrefc_s vrefc_s 0 dc 0.4
-rrefc   vrefc_s vrefc 20
-vtop_s  vtop_s  0 dc 1.4
-rtop    vtop_s  vtop 20
+.include $ROOT/benches/supplies.spice
 
 * reset phases as in a line: rst2 0.898 us, rst1 0.900 us, rst3 0.902 us
 vrst2_s rst2_s  0 pwl(0 {vdd} 898n {vdd} 898.5n 0)
@@ -19,11 +11,6 @@ vrst3_s rst3_s  0 pwl(0 {vdd} 902n {vdd} 902.5n 0)
 rrst3   rst3_s  rst3 200
 
 * counter outputs at count 0: bank precharging, t1 selected
-vhi hi_s 0 dc {vdd}
-rhi hi_s hi 200
-vlo lo_s 0 dc 0
-rlo lo_s lo 200
-
 xcore vdd 0 vref vrefc vtop pd inn out out cmpo rst1 rst2 rst3
 + hi hi hi hi lo lo lo lo  lo lo lo lo hi hi hi hi  hi lo lo lo lo hi hi hi channel_analog
 

@@ -1,20 +1,6 @@
 stability: ota loop gain broken at out, reset loop and integrating loops with one and with all capacitors
 .include $ROOT/spice/channel.spice
-
-vsup vsup 0 dc {vdd}
-rsup vsup vdd 1
-vref_s  vref_s  0 dc 0.4
-rref    vref_s  vref 20
-vrefc_s vrefc_s 0 dc 0.4
-rrefc   vrefc_s vrefc 20
-vtop_s  vtop_s  0 dc 1.4
-rtop    vtop_s  vtop 20
-
-* control levels through 200 Ohm
-vhi hi_s 0 dc {vdd}
-rhi hi_s hi 200
-vlo lo_s 0 dc 0
-rlo lo_s lo 200
+.include $ROOT/benches/supplies.spice
 
 * reset: rst1, rst2, rst3 on, bank precharging, t1 selected
 xrst vdd 0 vref vrefc vtop pd_rst inn_rst drv_rst out_rst cmp_rst hi hi hi
