@@ -3,7 +3,7 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 
 BUILD := build
-CELLS := ota rstnet bank cmp ladder
+CELLS := ota rstnet bank cmp ladder core
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 COUNTER := $(BUILD)/logic/seg_counter.spice
 
@@ -20,6 +20,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(abspath $(BUILD)/xschem) $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
+
+$(BUILD)/xschem/core.spice: $(foreach cell,ota rstnet cmp,xschem/$(cell).sch xschem/$(cell).sym)
 
 # yosys's abc hangs with a long TMPDIR
 $(BUILD)/logic/seg_counter.v: rtl/seg_counter.sv flow/synth.tcl

@@ -1,13 +1,19 @@
-cmp: delay on a 12.5 mV/ns ramp through each tap, return low after the reference steps, offset, quiescent current
-
+cmp: delay on a 12.5 mV/ns ramp through each tap, return low after the reference steps, offset
 
 vdd vdd 0 {vdd}
-* the flip-flop has its own supply, so that i(vdd) is the comparator's alone
+* the flip-flop has its own supply
 vddl vddl 0 {vdd}
+vr vr0 0 0.4
+rr vr0 vref 20
 
-* nbias as the ota's bias core makes it: 10 uA into a diode-connected nfet_01v8 2/1
-ib 0 nbias 10u
-xbd nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the comparator inside the core: inp is the core's out, inn its ref; the ota's output
+* (drive) stays apart, rst1 and rst3 hold pd and cr on vref, rst2 keeps the ota input ainn off out
+vh hi 0 {vdd}
+x1 vdd 0 vref pd ainn cr hi 0 hi drive inp inn outp core
+cpd pd 0 0.5p
+cint pd cr 0.2p
+cdr drive 0 1p
+rinn ainn vref 1g
 
 * inp: the ota output (low impedance). 0..250 ns: 0.4 V, then 12.5 mV/ns to 1.3 V, crossing the taps
 * at 116, 132, 148, 164 ns. 250 ns on: per tap, 0.1 mV/ns from tap - 25 mV to tap + 25 mV.
@@ -19,11 +25,9 @@ rinp inp0 inp 100
 * to the next tap 6 ns after each crossing, as the counter does after outp rises.
 vinn inn0 0 pwl(0n 0.6 122n 0.6 122.5n 0.8 138n 0.8 138.5n 1 154n 1 154.5n 1.2 250n 1.2 251n 0.6
 + 850n 0.6 851n 0.8 1450n 0.8 1451n 1 2050n 1 2051n 1.2)
-rinn inn0 inn 9k
+rinn0 inn0 inn 9k
 * mux junctions and wire
 cinn inn 0 20f
-
-x1 vdd 0 inp inn outp nbias cmp
 
 * load: one kit flip-flop's clock input plus wire
 xff outp 0 vddl 0 0 vddl vddl q sky130_fd_sc_hd__dfrtp_1
@@ -31,7 +35,7 @@ cw outp 0 5f
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(vdd) i(vdd)
+save v(inp) v(inn) v(outp) v(vdd)
 tran 0.05n 2600n
 let vthv = 0.5 * v(vdd)[0]
 set vth = "$&vthv"
@@ -114,26 +118,5 @@ echo "offset_t4_mv = $&o4"
 let omax = max(max(abs(o1), abs(o2)), max(abs(o3), abs(o4)))
 echo "offset_mv = $&omax"
 
-* quiescent current, output low and high, at the ends and in the middle of the input range
-meas tran iq1 avg i(vdd) from=50n to=100n
-meas tran iq2 avg i(vdd) from=200n to=250n
-meas tran iq3 avg i(vdd) from=870n to=900n
-meas tran iq4 avg i(vdd) from=1410n to=1450n
-meas tran iq5 avg i(vdd) from=1470n to=1500n
-meas tran iq6 avg i(vdd) from=2010n to=2050n
-let iq = -1e6 * min(min(iq1, iq2), min(min(iq3, iq4), min(iq5, iq6)))
-let iqa = -1e6 * iq1
-let iqb = -1e6 * iq2
-let iqc = -1e6 * iq3
-let iqd = -1e6 * iq4
-let iqe = -1e6 * iq5
-let iqf = -1e6 * iq6
-echo "iq_0p5v_low_ua = $&iqa"
-echo "iq_1p25v_high_ua = $&iqb"
-echo "iq_0p8v_low_ua = $&iqc"
-echo "iq_0p8v_high_ua = $&iqd"
-echo "iq_1p0v_low_ua = $&iqe"
-echo "iq_1p0v_high_ua = $&iqf"
-echo "iq_ua = $&iq"
 .endc
 .end

@@ -11,6 +11,9 @@ vrst1_s rst1_s  0 pwl(0 {vdd} 900n {vdd} 900.5n 0)
 rrst1   rst1_s  rst1 200
 vrst3_s rst3_s  0 pwl(0 {vdd} 902n {vdd} 902.5n 0)
 rrst3   rst3_s  rst3 200
+* hold: no switch after hold_rise (the deck sets it; past the run where a bench keeps hold low)
+vhold_s hold_s  0 pwl(0 0 {hold_rise} 0 {hold_rise + 0.5n} {vdd})
+rhold   hold_s  hold 200
 vrange_s range_s 0 dc {vdd}
 rrange  range_s range 200
 
@@ -18,7 +21,7 @@ rrange  range_s range 200
 ipd pd 0 dc 0
 cpd pd 0 0.5p
 
-xch vdd 0 vref vrefc vtop pd out rst1 rst2 rst3 line range seg0 seg1 seg2 channel
+xch vdd 0 vref vrefc vtop pd out rst1 rst2 rst3 line hold range seg0 seg1 seg2 channel
 
 * next stage: sampling capacitor on out, a flip-flop input on each seg bit
 cload out 0 1p

@@ -1,6 +1,7 @@
 line: whole channel, one line at each test current
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+.param hold_rise=2740n
 
 .control
 save v(out) v(seg0) v(seg1) v(seg2)
@@ -35,7 +36,25 @@ foreach tag 10n 50n 170n 530n 1610n 60n_linear
   let npts = length(v(out))
   let vo = v(out)[npts-1]
   let half = vsupply / 2
-  let seg = (v(seg0)[npts-1] gt half) + 2 * (v(seg1)[npts-1] gt half) + 4 * (v(seg2)[npts-1] gt half)
+  let code = (v(seg0)[npts-1] gt half) + 2 * (v(seg1)[npts-1] gt half) + 4 * (v(seg2)[npts-1] gt half)
+
+  * one bit a step: 000 001 011 010 110; any other code is a miss
+  let seg = -1
+  if code eq 0
+    let seg = 0
+  end
+  if code eq 1
+    let seg = 1
+  end
+  if code eq 3
+    let seg = 2
+  end
+  if code eq 2
+    let seg = 3
+  end
+  if code eq 6
+    let seg = 4
+  end
 
   * charge law with the nominal capacitors
   let ctot = cint

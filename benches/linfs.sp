@@ -1,6 +1,7 @@
 linfs: linear-range full scale, time to 1.4 V at 150 nA
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+.param hold_rise=2740n
 
 .control
 save v(out)

@@ -1,6 +1,8 @@
 noise: dynamic range estimate from .noise in segment 0, kT of the integration node and the saturation run
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+* hold stays low in the saturation run, as in the sat bench
+.param hold_rise=10u
 
 * the copies below have their own references so that the channel's stay unloaded
 vref_x  vref_xs  0 dc 0.4

@@ -1,4 +1,8 @@
-ota open-loop gain, bandwidth, loop stability, noise and supply current
+ota open-loop gain, bandwidth, loop stability, noise and supply current, on the core
+
+* in each core rst1 and rst3 hold pd and cr on vref, rst2 is open, and the ota drives out;
+* the comparator watches out against t1
+vt t 0 0.6
 
 .param vref=0.4
 .options sparse
@@ -7,24 +11,28 @@ ota open-loop gain, bandwidth, loop stability, noise and supply current
 vsup1 vdd1 0 {vdd}
 vr1 r1 0 {vref}
 rr1 r1 inp1 20
-x1 vdd1 0 inp1 inn1 out1 nb1 ota
+x1 vdd1 0 inp1 pd1 inn1 cr1 vdd1 0 vdd1 out1 out1 t cmp1 core
+cpd1 pd1 0 0.5p
+cint1 pd1 cr1 0.2p
 cl1 out1 0 2p
-cnb1 nb1 0 30f
 vin inn1 xs dc 0 ac 1
 vtgt tg 0 0.9
 gserv 0 xs out1 tg 1u
 cxs xs 0 1
 rxs xs 0 1e12
+* the servo also balances at inn near -1 MV with out on a rail: start it near vref
+.nodeset v(xs)=0.4
 
 * drive test: out held at 0.9 V, input overdriven
 vsup5 vdd5 0 {vdd}
 vr5 r5 0 {vref}
 rr5 r5 inp5 20
-x5 vdd5 0 inp5 inn5 out5 nb5 ota
+x5 vdd5 0 inp5 pd5 inn5 cr5 vdd5 0 vdd5 out5 out5 t cmp5 core
+cpd5 pd5 0 0.5p
+cint5 pd5 cr5 0.2p
 vod inn5 r5 0
 vhold out5h 0 0.9
 rhold out5 out5h 1
-cnb5 nb5 0 30f
 
 * loops broken at out: inn = vref + beta * (out - vset)
 .param cbig=1 lbig=1g
@@ -33,9 +41,10 @@ vset st 0 0.4
 vsup2 vdd2 0 {vdd}
 vr2 r2 0 {vref}
 rr2 r2 inp2 20
-x2 vdd2 0 inp2 inn2 out2 nb2 ota
+x2 vdd2 0 inp2 pd2 inn2 cr2 vdd2 0 vdd2 out2 out2 t cmp2 core
+cpd2 pd2 0 0.5p
+cint2 pd2 cr2 0.2p
 cl2 out2 0 1.9p
-cnb2 nb2 0 30f
 lb2 out2 fb2 {lbig}
 cb2 fb2 ac2 {cbig}
 vac2 ac2 0 dc 0 ac 1
@@ -44,9 +53,10 @@ e2 inn2 r2 fb2 st 1
 vsup3 vdd3 0 {vdd}
 vr3 r3 0 {vref}
 rr3 r3 inp3 20
-x3 vdd3 0 inp3 inn3 out3 nb3 ota
+x3 vdd3 0 inp3 pd3 inn3 cr3 vdd3 0 vdd3 out3 out3 t cmp3 core
+cpd3 pd3 0 0.5p
+cint3 pd3 cr3 0.2p
 cl3 out3 0 1.15p
-cnb3 nb3 0 30f
 lb3 out3 fb3 {lbig}
 cb3 fb3 ac3 {cbig}
 vac3 ac3 0 dc 0 ac 1
@@ -55,21 +65,23 @@ e3 inn3 r3 fb3 st 0.25
 vsup4 vdd4 0 {vdd}
 vr4 r4 0 {vref}
 rr4 r4 inp4 20
-x4 vdd4 0 inp4 inn4 out4 nb4 ota
+x4 vdd4 0 inp4 pd4 inn4 cr4 vdd4 0 vdd4 out4 out4 t cmp4 core
+cpd4 pd4 0 0.5p
+cint4 pd4 cr4 0.2p
 cl4 out4 0 1.5p
-cnb4 nb4 0 30f
 lb4 out4 fb4 {lbig}
 cb4 fb4 ac4 {cbig}
 vac4 ac4 0 dc 0 ac 1
 e4 inn4 r4 fb4 st 0.9
 
-* reset loop as wired, for the supply current
+* reset loop through rst2, for the supply current of the core
 vsup6 vdd6 0 {vdd}
 vr6 r6 0 {vref}
 rr6 r6 inp6 20
-x6 vdd6 0 inp6 out6 out6 nb6 ota
+x6 vdd6 0 inp6 pd6 inn6 cr6 vdd6 vdd6 vdd6 out6 out6 t cmp6 core
+cpd6 pd6 0 0.5p
+cint6 pd6 cr6 0.2p
 cl6 out6 0 1.9p
-cnb6 nb6 0 30f
 
 .control
 set fail = 0
@@ -181,7 +193,7 @@ if $fail = 0
   echo "vn_nv = $vnv"
   echo "isrc_ua = $isrc"
   echo "isnk_ua = $isnk"
-  echo "iq_ua = $iqv"
+  echo "iq_core_ua = $iqv"
 else
   echo "measurement failures: $fail"
 end

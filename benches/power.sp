@@ -1,6 +1,7 @@
 power: quiescent supply power over one dark line
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+.param hold_rise=2740n
 
 .control
 save i(vsup)

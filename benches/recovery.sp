@@ -1,6 +1,8 @@
 recovery: output recovery after each capacitor switch at 0.25 uA
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+* hold stays low: the third and fourth switches come after 2.740 us
+.param hold_rise=10u
 
 .control
 save v(out) v(seg0) v(seg1) v(seg2)

@@ -1,21 +1,28 @@
-rstnet: switch resistance, break before make, charge injection
+rstnet: switch resistance, break before make, charge injection, on the core
 .param vr=0.4
 vdd vdd 0 {vdd}
 vref vref 0 {vr}
+vt t 0 0.6
+
+* the reset network inside the core; each copy's ota drives its own load (drive)
+* and its comparator watches out against t1
 
 * dc: rst1 and the spdt out side
 vo out1 0 0.4
 vr1 r1on 0 {vdd}
 ipd1 pd1 0 10u
 icr1 0 cr1 1u
-x1 vdd 0 pd1 inn1 out1 cr1 vref r1on 0 0 rstnet
+x1 vdd 0 vref pd1 inn1 cr1 r1on 0 0 drv1 out1 t cmp1 core
+cdr1 drv1 0 1p
+rinn1 inn1 vref 1g
 
 * dc: spdt vref side and rst2
 vo2 out2 0 {vr}
 ipd2 pd2 0 0
 icr2 0 cr2 1u
 iinn2 inn2 0 1u
-x2 vdd 0 pd2 inn2 out2 cr2 vref 0 r1on r1on rstnet
+x2 vdd 0 vref pd2 inn2 cr2 0 r1on r1on drv2 out2 t cmp2 core
+cdr2 drv2 0 1p
 
 * charge injection: rst2 opens at 100 ns, rst1 at 300 ns, rst3 at 302 ns
 vdd3 vdd3 0 {vdd}
@@ -26,8 +33,6 @@ ro3 out3a out3 100
 cl3 out3 0 1p
 cpd3 pd3 0 0.5p
 cint3 pd3 cr3 0.2p
-* ota input pair, seen through its tail
-cota3 inn3 vref3 0.3p
 vg1 g1 0 pulse({vdd} 0 300n 0.5n 0.5n 1u 2u)
 vg2 g2 0 pulse({vdd} 0 100n 0.5n 0.5n 1u 2u)
 vg3 g3 0 pulse({vdd} 0 302n 0.5n 0.5n 1u 2u)
@@ -37,7 +42,8 @@ rg3 g3 rst3c 200
 * known 1 fC into inn (200 ns) and into pd (400 ns)
 iq1 0 inn3 pulse(0 1u 200n 0.1n 0.1n 0.9n 2u)
 iq2 0 pd3 pulse(0 1u 400n 0.1n 0.1n 0.9n 2u)
-x3 vdd3 0 pd3 inn3 out3 cr3 vref3 rst1c rst2c rst3c rstnet
+x3 vdd3 0 vref3 pd3 inn3 cr3 rst1c rst2c rst3c drv3 out3 t cmp3 core
+cdr3 drv3 0 1p
 
 * break before make: cr pulled to 0.7 V through 10k, vref side 0.4 V, out side 1.0 V
 vb4 vb4 0 0.7
@@ -47,7 +53,9 @@ vo4 out4a 0 1.0
 ro4 out4a out4 100
 vg4 g4 0 pulse({vdd} 0 100n 0.5n 0.5n 100n 1u)
 rg4 g4 rst3d 200
-x4 vdd 0 vref4 inn4 out4 cr4 vref4 0 0 rst3d rstnet
+x4 vdd 0 vref4 vref4 inn4 cr4 0 0 rst3d drv4 out4 t cmp4 core
+cdr4 drv4 0 1p
+rinn4 inn4 vref4 1g
 
 .control
 set num_threads=1
@@ -66,7 +74,7 @@ echo "ron_spdt_ohm = $&ron_spdt_max"
 echo "ron_spdt_vref_ohm = $&ron_sv"
 echo "ron_rst2_ohm = $&ron_r2"
 
-save v(inn3) v(pd3) i(vdd3) i(vr4) i(vo4)
+save v(inn3) v(pd3) i(vr4) i(vo4)
 tran 20p 600n 0 20p
 meas tran inn_a find v(inn3) at=99n
 meas tran inn_b find v(inn3) at=150n
@@ -86,9 +94,6 @@ echo "qinj_rst2_fc = $&q2"
 echo "qinj_rst1_fc = $&q1"
 echo "cinn_ff = $&cinn_ff"
 echo "cpd_ff = $&cpd_ff"
-meas tran iq avg i(vdd3) from=150n to=290n
-let iq_ua = -iq * 1e6
-echo "iq_ua = $&iq_ua"
 
 * a side counts as off below 10 % of its 30 uA on current (about 100k)
 let ivr = abs(i(vr4))

@@ -1,6 +1,8 @@
 sat: extended-range saturation current, time to 1.4 V at 2.5 uA
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
+* hold stays low: the last switches may come after 2.740 us
+.param hold_rise=10u
 
 .control
 save v(out)

@@ -46,13 +46,15 @@ proc settle::read_trace {path} {
     return $rows
 }
 
+# the count moves one bit a step: 000 001 011 010 110; other codes read -1
 proc settle::code {row half} {
     lassign $row time out b0 b1 b2
-    return [expr {($b0 > $half) + 2 * ($b1 > $half) + 4 * ($b2 > $half)}]
+    set bits [expr {($b0 > $half) + 2 * ($b1 > $half) + 4 * ($b2 > $half)}]
+    return [lindex {0 1 3 2 -1 -1 4 -1} $bits]
 }
 
-# times at which the segment code steps up; the counter's bits change a fraction of a
-# nanosecond apart, so a code counts only once it has held for code_hold
+# times at which the count steps up; a code counts only once it has held for code_hold,
+# so that a glitch on one bit is not taken for a switch
 proc settle::switches {rows half} {
     variable code_hold
     set times {}
@@ -67,6 +69,9 @@ proc settle::switches {rows half} {
             set since $time
         }
         if {$candidate != $accepted && $time - $since >= $code_hold} {
+            if {$candidate < 0} {
+                error "unused segment code at $since"
+            }
             if {$candidate != $accepted + 1} {
                 error "segment code steps from $accepted to $candidate at $since"
             }

@@ -1,18 +1,28 @@
-ota start-up from a supply ramp
+core start-up from a supply ramp, in reset as at a line's start
 
 .param vref=0.4 tramp=1u
 vsup vs 0 pwl(0 0 {tramp} {vdd})
 rsup vs vdd 20
 vr r 0 {vref}
-rr r inp 20
-x1 vdd 0 inp out out nbias ota
-cl out 0 1.9p
-cnb nbias 0 30f
+rr r vref 20
+
+* reset phases high, following the supply as logic does
+rrst vdd rsth 200
+x1 vdd 0 vref pd inn cr rsth rsth rsth out out ref cmpo core
+
+* photodiode, cint of the bank, next stage, comparator reference and load
+cpd pd 0 0.5p
+cint pd cr 0.2p
+cl out 0 1p
+vt t 0 0.6
+rt t ref 6k
+cc cmpo 0 5f
 
 .control
+save i(vsup) v(x1.nbias)
 tran 5n 21u
 let isup = -i(vsup)
-let vnb = v(nbias)
+let vnb = v(x1.nbias)
 linearize isup vnb
 let n = length(isup)
 let itail = isup[n - 201, n - 1]

@@ -1,11 +1,13 @@
 // Segment counter of the extended range.
-// Counts rising edges of cmp while range is high, saturates at 4, and is
-// cleared asynchronously while line is high. Every bank control leaves
-// through a break-before-make pair so that the precharge and active switches
-// of one capacitor are never on together.
+// Counts rising edges of cmp while range is high and hold is low, saturates at 4, and is
+// cleared asynchronously while line is high. The count moves one bit a step
+// (000, 001, 011, 010, 110), and seg carries that code. Every bank control leaves
+// through a break-before-make pair so that the precharge and active switches of one
+// capacitor are never on together.
 module seg_counter (
     input  logic       cmp,
     input  logic       line,
+    input  logic       hold,
     input  logic       range,
     output logic [2:0] seg,
     output logic [4:1] pre,
@@ -17,34 +19,55 @@ module seg_counter (
 );
 
     logic [2:0] count;
+    logic [2:0] step;
+    logic [2:0] toggle;
+    logic [2:0] next;
+    logic       enable;
+
+    // the bit that moves out of each code; none moves out of 110
+    assign step[0] = ~count[2] & ~(count[1] ^ count[0]);
+    assign step[1] = ~count[2] & ~count[1] & count[0];
+    assign step[2] = ~count[2] & count[1] & ~count[0];
+
+    // hold reaches only the D path: a bit whose step is low sees a constant D while
+    // hold moves, so a cmp edge that meets a hold edge stores the old or the new count
+    (* keep *) sky130_fd_sc_hd__and2b_1 enable_gate (.A_N(hold), .B(range), .X(enable));
+    for (genvar i = 0; i < 3; i++) begin : bit_path
+        (* keep *) sky130_fd_sc_hd__and2_1 step_gate   (.A(step[i]), .B(enable), .X(toggle[i]));
+        (* keep *) sky130_fd_sc_hd__xor2_1 toggle_gate (.A(count[i]), .B(toggle[i]), .X(next[i]));
+    end
 
     always_ff @(posedge cmp or posedge line) begin
         if (line)
-            count <= 3'd0;
-        else if (range && count != 3'd4)
-            count <= count + 3'd1;
+            count <= 3'b000;
+        else
+            count <= next;
     end
 
     assign seg = count;
 
     // reference tap: t4 stays selected at the top count so ref never floats
     logic [4:1] tap;
-    assign tap[1] = (count == 3'd0);
-    assign tap[2] = (count == 3'd1);
-    assign tap[3] = (count == 3'd2);
-    assign tap[4] = (count >= 3'd3);
+    assign tap[1] = (count == 3'b000);
+    assign tap[2] = (count == 3'b001);
+    assign tap[3] = (count == 3'b011);
+    assign tap[4] = count[1] & ~count[0];
+
+    // capacitor k is in feedback once the count has reached k
+    logic [4:1] reached;
+    assign reached[1] = |count;
+    assign reached[2] = count[1];
+    assign reached[3] = count[1] & ~count[0];
+    assign reached[4] = count[2];
 
     for (genvar k = 1; k <= 4; k++) begin : slice
-        logic enable;
         logic pre_node, act_node;
         logic pre_mid, act_mid;
         logic pre_late, act_late;
 
-        assign enable = (count >= 3'(k));
-
         // cross-coupled nor pair: each side waits for the other's delayed fall
-        assign act_node = ~(~enable | pre_late);
-        assign pre_node = ~(enable | act_late);
+        assign act_node = ~(~reached[k] | pre_late);
+        assign pre_node = ~(reached[k] | act_late);
 
         // two delay cells a side: one left a 0.45 ns gap at ff_hot
         (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 pre_hold_a (.A(pre_node), .X(pre_mid));

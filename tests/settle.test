@@ -16,7 +16,7 @@ proc trace {switches amplitudes taus {count_to 4}} {
                 set out [expr {$out + $amplitude * exp(-($time - $switch) / $tau)}]
             }
         }
-        set code [expr {min($code, $count_to)}]
+        set code [lindex {0 1 3 2 6} [expr {min($code, $count_to)}]]
         set bits [list [expr {($code & 1) * 1.8}] [expr {(($code >> 1) & 1) * 1.8}] [expr {(($code >> 2) & 1) * 1.8}]]
         lappend rows [concat $time $out $bits]
     }
@@ -70,6 +70,14 @@ test three-switches {a trace with three switches has no figure} -body {
     set rows [trace $switches {0.02 0.02 0.02 0.02} {20e-9 20e-9 20e-9 20e-9} 3]
     settle::worst $rows 0.9
 } -returnCodes error -match glob -result {3 capacitor switches*}
+
+test unused-code {a held code outside the count's sequence has no figure} -body {
+    set rows [trace $switches {0.02 0.02 0.02 0.02} {20e-9 20e-9 20e-9 20e-9}]
+    for {set step 1900} {$step < 1910} {incr step} {
+        lset rows $step 4 1.8
+    }
+    settle::worst $rows 0.9
+} -returnCodes error -match glob -result {unused segment code*}
 
 test missing-trace {a missing trace has no figure} -body {
     settle::read_trace [file join [temporaryDirectory] no_such_trace.dat]

@@ -814,21 +814,3 @@ N 1300 -130 1300 -110 {lab=p}
 C {devices/lab_pin.sym} 1300 -110 0 0 {name=l153 sig_type=std_logic lab=p}
 N 1280 -160 1260 -160 {lab=vss}
 C {devices/lab_pin.sym} 1260 -160 0 0 {name=l154 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1560 -160 0 0 {name=CW1 m=1 value=10f}
-N 1560 -190 1560 -210 {lab=out}
-C {devices/lab_pin.sym} 1560 -210 0 0 {name=l155 sig_type=std_logic lab=out}
-N 1560 -130 1560 -110 {lab=vss}
-C {devices/lab_pin.sym} 1560 -110 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {wire} 1600 -120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1820 -160 0 0 {name=CW2 m=1 value=5f}
-N 1820 -190 1820 -210 {lab=n}
-C {devices/lab_pin.sym} 1820 -210 0 0 {name=l157 sig_type=std_logic lab=n}
-N 1820 -130 1820 -110 {lab=vss}
-C {devices/lab_pin.sym} 1820 -110 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {wire} 1860 -120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2080 -160 0 0 {name=CW3 m=1 value=5f}
-N 2080 -190 2080 -210 {lab=p}
-C {devices/lab_pin.sym} 2080 -210 0 0 {name=l159 sig_type=std_logic lab=p}
-N 2080 -130 2080 -110 {lab=vss}
-C {devices/lab_pin.sym} 2080 -110 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {wire} 2120 -120 0 0 0.2 0.2 {}
