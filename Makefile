@@ -6,10 +6,14 @@ BUILD := build
 CELLS := ota rstnet bank cmp ladder core
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 COUNTER := $(BUILD)/logic/seg_counter.spice
+LAYOUT := $(BUILD)/layout/core.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists logic clean
+.PHONY: all netlists logic layout clean
 
-all: netlists logic
+all: netlists logic layout
+
+layout: $(LAYOUT)
 
 netlists: $(NETLISTS)
 
@@ -31,6 +35,13 @@ $(BUILD)/logic/seg_counter.v: rtl/seg_counter.sv flow/synth.tcl
 $(COUNTER): $(BUILD)/logic/seg_counter.v flow/cdl.tcl
 	NETLIST=$< CDL=$@ openroad -exit -no_init flow/cdl.tcl > $(BUILD)/logic/cdl.log 2>&1
 	@grep -q '^\.SUBCKT seg_counter act1 ' $@
+
+# the integrator core: ota, rstnet and cmp drawn from the kit's generators, placed and wired
+$(LAYOUT): layout/core.tcl layout/ota.tcl layout/rstnet.tcl layout/cmp.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	$(MAGIC) layout/core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -s $@
 
 clean:
 	rm -rf $(BUILD)
