@@ -264,5 +264,6 @@ echo "cgate_actb4_ff = $&c_actb4_ff"
 meas tran iq avg i(vdd9) from=50n to=95n
 let iq_na = -iq * 1e9
 echo "iq_na = $&iq_na"
+rusage time
 .endc
 .end

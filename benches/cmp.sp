@@ -118,5 +118,6 @@ echo "offset_t4_mv = $&o4"
 let omax = max(max(abs(o1), abs(o2)), max(abs(o3), abs(o4)))
 echo "offset_mv = $&omax"
 
+rusage time
 .endc
 .end

@@ -19,5 +19,6 @@ cc cmpo 0 5f
 ac lin 1 1meg 1meg
 let coi_ff = abs(imag(i(vinn))) / (2 * pi * 1e6) * 1e15
 echo "coi_ff = $&coi_ff"
+rusage time
 .endc
 .end

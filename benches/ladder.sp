@@ -107,5 +107,6 @@ let lim63 = 0.4 + 0.632 * (v4fin - 0.4)
 meas tran t63 when v(cx)=lim63 rise=1
 let tau_ns = (t63 - 12.25e-9) * 1e9
 echo "precharge_tau_ns = $&tau_ns"
+rusage time
 .endc
 .end

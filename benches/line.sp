@@ -103,5 +103,6 @@ end
 
 echo "err_fs_pct = $&worst"
 echo "seg_errors = $&misses"
+rusage time
 .endc
 .end

@@ -11,5 +11,6 @@ tran 0.5n 3.9u 0 0.5n
 meas tran tfull when v(out)=1.4 rise=1
 let ifs = 150e-9 * (tfull - 0.9e-6) / 2e-6 * 1e9
 echo "ifs_na = $&ifs"
+rusage time
 .endc
 .end

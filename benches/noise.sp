@@ -104,5 +104,6 @@ echo "q_rst2_ac = $&q_rst2_ac"
 echo "isat_ua = $&isat_ua"
 echo "dr_db = $&dr"
 echo "dr_rst2_db = $&dr_rst2"
+rusage time
 .endc
 .end

@@ -197,5 +197,6 @@ if $fail = 0
 else
   echo "measurement failures: $fail"
 end
+rusage time
 .endc
 .end

@@ -10,5 +10,6 @@ tran 0.5n 3u 0 0.5n
 meas tran iavg avg i(vsup) from=0 to=3u
 let pq = -iavg * @vsup[dc] * 1e3
 echo "pq_mw = $&pq"
+rusage time
 .endc
 .end

@@ -12,5 +12,6 @@ tran 0.5n 9.4u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata recovery.dat v(out) v(seg0) v(seg1) v(seg2)
+rusage time
 .endc
 .end

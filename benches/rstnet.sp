@@ -108,5 +108,6 @@ let bbm = min(gap_fall, gap_rise)
 echo "bbm_fall_ns = $&gap_fall"
 echo "bbm_rise_ns = $&gap_rise"
 echo "bbm_ns = $&bbm"
+rusage time
 .endc
 .end

@@ -12,5 +12,6 @@ tran 0.5n 3.9u 0 0.5n
 meas tran tfull when v(out)=1.4 rise=1
 let isat = 2.5e-6 * (tfull - 0.9e-6) / 2e-6 * 1e6
 echo "isat_ua = $&isat"
+rusage time
 .endc
 .end

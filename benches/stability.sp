@@ -58,5 +58,6 @@ foreach loop rst one all
   end
 end
 echo "pm_deg = $&worst"
+rusage time
 .endc
 .end

@@ -52,5 +52,6 @@ if fail = 0
 else
   echo "no start-up"
 end
+rusage time
 .endc
 .end

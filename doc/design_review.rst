@@ -94,8 +94,12 @@ Plan review
      - ``noise.dr_db`` follows the specification's estimate; ``noise.dr_rst2_db`` adds the rst2 term.
      - ``noise`` bench prints both.
 
-Second review of the plan
--------------------------
+Review of the changed plan
+--------------------------
+
+The first cut ran at every corner on the schematic. Two cases from a further reading (R1, R2) changed the
+plan: a hold input with a count that moves one bit a step, and the integrator core drawn as one cell. The
+changed plan was then read again against the specification alone (R3 to R7).
 
 .. list-table::
    :header-rows: 1
@@ -109,19 +113,52 @@ Second review of the plan
    * - R1
      - The output and seg are read at 2.900 us while the counter may still step. With a comparator offset of
        +20 mV and 0.854 uA at tt the count goes from 3 to 4 just before the read, so seg reads 4 with the output
-       still near 1.22 V (+4.5 % of full scale), and a flip-flop sampling during 011 to 100 can capture 000.
-       The transistor-level recovery run at tt shows the step from 3 to 4 passing through code 000 for about
-       0.1 ns, so the case holds for this design.
+       near 1.22 V (+4.5 % of full scale). The first cut's transistor run showed the step from 3 to 4 passing
+       through code 000 for about 0.1 ns.
      - serious
-     - Open. The fix is an input that stops counting from 150 ns before the read until line rises, and a
-       count that changes one bit per step. Both change the channel's pins and the segment encoding, which
-       needs a review of the changed plan first.
-     - ``signoff/pending`` (``read_window``); recovery trace at tt.
+     - Input ``hold`` (2.740 us to 3.000 us) stops counting. The count moves one bit a step (000, 001, 011,
+       010, 110) and seg carries that code.
+     - ``hold_race`` at every corner; ``line`` with hold; ``recovery`` decodes the new code.
    * - R2
-     - The plan draws ota, rstnet and cmp as three separate layouts, so the inn, pd and out wires between them
-       are never drawn, checked or extracted; 6 fF from out to inn moves pd by 10 mV per volt of output and
-       gives about 1.6 % INL.
+     - Three separate layouts of ota, rstnet and cmp leave the inn, pd and out wires between them undrawn,
+       unchecked and unextracted, while the rows marked extracted could still pass.
      - serious
-     - Not built yet: the core is to be placed and routed as one cell with DRC and LVS, and its extraction
-       used for the rows marked extracted.
-     - ``signoff/pending`` (``core_layout``).
+     - One cell ``core``, drawn by one Magic script (layout/core.tcl, which sources the three block
+       drawings), DRC and LVS clean, its extraction simulated in every channel bench.
+     - ``signoff/core.toml`` (drc, lvs, ``coi``); every row of ``signoff/munrangectia.toml`` on the
+       extracted core.
+   * - R3
+     - A synthesised D path with hold in it has a static hazard: in count 1, D0 dips for 50 to 100 ps when
+       hold rises, so a cmp edge in the dip stores 000 or 010. Icarus has no gate delays, so no logic bench
+       sees it.
+     - serious
+     - D_i = q_i XOR (step_i AND en), with step_i decoded from the count alone and the and2b, and2 and xor2
+       kit cells instantiated and kept: the D of a bit that does not step never moves.
+     - ``hold_race``: the counter netlist as transistors, the cmp edge swept in 10 ps steps from 200 ps before
+       the hold edge to 200 ps after hold reaches the moving bit's D pin, from each count 0 to 3, at every
+       corner.
+   * - R4
+     - The out-to-inn capacitance is a gain error before it is INL: the loop holds inn, so Cint looks larger
+       by about 2.3 C_oi. 6 fF reads 60 nA linear 3.9 % low.
+     - serious
+     - C_oi of at most 1 fF, extracted; out is routed over the top of the core, away from inn. The model is
+       to take C_oi from the extraction.
+     - ``core:coi`` at every corner; the model's agreement (*pending*, the model is not built yet).
+   * - R5
+     - If the counter's flip-flops could not be cleared, the bank would start the next line in feedback.
+     - fatal if true
+     - The counter holds three dfrtp_1 with RESET_B from line (checked on the netlist).
+     - ``twoline`` (a line after a count of 4).
+   * - R6
+     - The planned two-line bench did not saturate, so it passed by construction.
+     - minor
+     - Four lines in one run: 60 nA linear, 6 uA extended, 2.5 uA linear (rails the OTA and drives pd under
+       ground), 60 nA linear again, whose output must lie within 2 mV of the first.
+     - ``twoline_repeat`` and ``twoline_segments`` at every corner.
+   * - R7
+     - hold at 2.740 us stops the recovery bench's third and fourth switches, which then fails by D7's rule;
+       the overrun bound left out the comparator offset.
+     - minor
+     - ``sat`` and ``recovery`` keep hold low. The model is to implement hold, and the reconstruction to
+       accept segment n from tap_n - 20 mV to tap_n+1 + 46 mV.
+     - ``recovery`` at every corner (four switches); model and reconstruction cases (*pending*).

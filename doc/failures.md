@@ -69,3 +69,19 @@ A 1 % current threshold caught the off side's coupling and leakage tail and read
 ## Reset-loop phase margin at ff_hot
 
 The reset loop (beta = 1 through rst2) had 59.3 degrees at ff_hot against 60. At ff_hot the cascodes carry 2.9 uA, the long PMOS mirror makes a pole near 33 MHz in the path to the output PMOS gate, and the low resistors and capacitors push the crossover to 44 MHz. The Miller capacitance is now split unequally: 21 x 21 um with 0.69 x 40 um nulling on the NMOS gate, which the fold drives directly, and 16 x 16 um with 0.69 x 32 um on the PMOS gate. The margin is 65.3, 74.3 and 66.6 degrees at tt, ss_cold and ff_hot. A larger split (24 x 24 um) reached 68.5 degrees but made a pole-zero doublet that stretched the recovery to 64 ns, and was dropped.
+
+## OTA bench: no operating point at ff, 1.98 V, 85 C, res and cap high
+
+The open-loop copy of the OTA bench holds its output at a target level with a slow servo on inn (a transconductance into 1 F with 1 TOhm to ground). At 0.9 V and at that crossing only, the operating point settled with inn near -900 kV and the output at ground: with such a servo the bench has a second DC solution, and gmin stepping found it. The bias core was started in that solution (nbias 0.76 V, 107 uA), and the start-up bench at the same crossing settles in 0.07 us, so the design has no second state there. The bench now gives the servo a node set at 0.4 V, and every level reads 87 to 91 dB at that crossing.
+
+## Hold race bench stepped from the wrong count
+
+The race bench takes the count it starts from as a parameter and gives that many clock pulses before the race edge. The parameter reached the control block as 3 + 4e-16, so the pulse loop ran once too often and the trial meant for count 3 started from 4. The count is now rounded before use.
+
+## Out-to-inn capacitance of the first drawn core
+
+The first assembly of the core extracted 1.16 to 1.24 fF from out to inn against the limit of 1 fF, 1.11 fF of it inside the reset network. The rst2 transmission gate's own source and drain wiring (0.33 fF for the nfet, 0.23 fF for the pfet, from Magic on the lone devices) and two inn risers running beside out risers about 1 um apart made most of it. The pfet's out side now climbs to its own metal3 track and the out riser, the nfet's inn side joins the dummy's riser in metal2 instead of running beside the out riser, and both gate devices use half-coverage contacts. The figure is 0.85, 0.79 and 0.87 fF at tt, ss_cold and ff_hot.
+
+## Drawn blocks, DRC
+
+The comparator's first layout had a metal2 notch (met2.2) where a 0.32 um via1 pad met a 0.38 um via2 pad; every metal2 via pad is 0.38 um now. The reset network's MIM units at 1.0 um spacing broke capm.11 and met3.3c at the plate joints; they are 1.2 um apart. The OTA's first transistor fingers of 5 and 6.5 um fell in other model bins than the schematic's devices, and the extracted OTA lost about 20 % of its unity-gain frequency; every finger now stays in its schematic device's bin.
