@@ -45,12 +45,12 @@ iq2 0 pd3 pulse(0 1u 400n 0.1n 0.1n 0.9n 2u)
 x3 vdd3 0 vref3 pd3 inn3 cr3 rst1c rst2c rst3c drv3 out3 t cmp3 core
 cdr3 drv3 0 1p
 
-* break before make: cr pulled to 0.7 V through 10k, vref side 0.4 V, out side 1.0 V
-vb4 vb4 0 0.7
-rb4 vb4 cr4 10k
+* break before make: cr held at 0.7 V, vref side 0.4 V, out side 1.0 V. cr is held by a source
+* so that each side's on current (0.3 to 1 mA) dwarfs the displacement current that the wiring
+* couples into the sources; through a 10k pull the fF couplings alone crossed a 3 uA threshold
+vb4 cr4 0 0.7
 vr4 vref4 0 {vr}
-vo4 out4a 0 1.0
-ro4 out4a out4 100
+vo4 out4 0 1.0
 vg4 g4 0 pulse({vdd} 0 100n 0.5n 0.5n 100n 1u)
 rg4 g4 rst3d 200
 x4 vdd 0 vref4 vref4 inn4 cr4 0 0 rst3d drv4 out4 t cmp4 core
@@ -95,13 +95,19 @@ echo "qinj_rst1_fc = $&q1"
 echo "cinn_ff = $&cinn_ff"
 echo "cpd_ff = $&cpd_ff"
 
-* a side counts as off below 10 % of its 30 uA on current (about 100k)
+* a side counts as off below 10 % of its own on current
 let ivr = abs(i(vr4))
 let ivo = abs(i(vo4))
-meas tran t_vr_off when ivr=3u fall=1 from=90n
-meas tran t_vo_on when ivo=3u rise=1 from=90n
-meas tran t_vo_off when ivo=3u fall=1 from=190n
-meas tran t_vr_on when ivr=3u rise=1 from=190n
+meas tran ivr_on find ivr at=99n
+meas tran ivo_on find ivo at=199n
+let ivr_off = 0.1 * ivr_on
+let ivo_off = 0.1 * ivo_on
+set vr_off = "$&ivr_off"
+set vo_off = "$&ivo_off"
+meas tran t_vr_off when ivr=$vr_off fall=1 from=90n
+meas tran t_vo_on when ivo=$vo_off rise=1 from=90n
+meas tran t_vo_off when ivo=$vo_off fall=1 from=190n
+meas tran t_vr_on when ivr=$vr_off rise=1 from=190n
 let gap_fall = (t_vo_on - t_vr_off) * 1e9
 let gap_rise = (t_vr_on - t_vo_off) * 1e9
 let bbm = min(gap_fall, gap_rise)

@@ -110,12 +110,16 @@ proc draw_core {} {
     select clear
 }
 
+# the block drawings save their generated subcells in the working folder, and Magic would read
+# old ones back from it: draw in a fresh one
+set work [file join $root build layout cells]
+file delete -force $work
+file mkdir $work
+cd $work
 if {[catch {draw_core} message]} {
     puts stderr "core.tcl: $message"
     exit 1
 }
-file mkdir [file join $root build layout]
-cd [file join $root build layout]
 save core
-gds write core
+gds write [file join $root build layout core.gds]
 quit -noprompt

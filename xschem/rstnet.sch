@@ -184,23 +184,7 @@ C {devices/lab_pin.sym} 920 -650 0 1 {name=l40 lab=out}
 C {devices/lab_pin.sym} 880 -680 0 0 {name=l41 lab=rst2}
 C {devices/lab_pin.sym} 920 -680 0 1 {name=l42 lab=vss}
 T {small: its charge on inn reaches out about x7} 970 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -520 0 0 {name=M10
-L=0.35
-W=2.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 920 -550 0 1 {name=l43 lab=inn}
-C {devices/lab_pin.sym} 920 -490 0 1 {name=l44 lab=out}
-C {devices/lab_pin.sym} 880 -520 0 0 {name=l45 lab=rst2_b}
-C {devices/lab_pin.sym} 920 -520 0 1 {name=l46 lab=vdd}
+T {no pfet: off at the 0.4 V of inn and out} 970 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -680 0 0 {name=M11
 L=0.15
 W=1.0
@@ -218,24 +202,7 @@ C {devices/lab_pin.sym} 1220 -710 0 1 {name=l47 lab=inn}
 C {devices/lab_pin.sym} 1220 -650 0 1 {name=l48 lab=inn}
 C {devices/lab_pin.sym} 1180 -680 0 0 {name=l49 lab=rst2_b}
 C {devices/lab_pin.sym} 1220 -680 0 1 {name=l50 lab=vss}
-T {half-size dummies on inn} 1270 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -520 0 0 {name=M12
-L=0.35
-W=1.0
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -550 0 1 {name=l51 lab=inn}
-C {devices/lab_pin.sym} 1220 -490 0 1 {name=l52 lab=inn}
-C {devices/lab_pin.sym} 1180 -520 0 0 {name=l53 lab=rst2}
-C {devices/lab_pin.sym} 1220 -520 0 1 {name=l54 lab=vdd}
+T {half-size dummy on inn} 1270 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=M13
 L=0.15
 W=0.84
