@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+PYTHON_EXE ?= python3
 export PDK_ROOT PDK
 
 BUILD := build
@@ -60,3 +61,11 @@ test: all
 # outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
 crossings: all
 	bash benches/crossings.sh doc/crossings.md
+
+.PHONY: plots
+
+# outside CI: the layout picture in doc/, from the drawn core
+plots: doc/core_layout.png
+
+doc/core_layout.png: $(LAYOUT) doc/core_layout.py
+	$(PYTHON_EXE) doc/core_layout.py $(LAYOUT) $@

@@ -102,19 +102,24 @@ proc draw_cmp {} {
         set x($i) [expr {$x0 + $i * $pitch}]
     }
 
-    # bias, mirror and second stage (gates up)
+    # bias and mirror (gates up)
     cmp_dev MTN $n18 $x(0) $yn0 w 2 l 1 {*}$top1
     cmp_dev MB1 $n18 $x(1) $yn0 w 2 l 1 {*}$top1
     cmp_dev MB2 $n18 $x(2) $yn0 w 2 l 1 {*}$top1
     cmp_dev MML $nlvt $x(3) $yn0 w 2 l 1 {*}$top1
     cmp_dev MMR $nlvt $x(4) $yn0 w 2 l 1 {*}$top1
-    cmp_dev MS $nlvt $x(10) $yn0 w 1 l 0.25 {*}$top1
-    cmp_dev MIN $n18 $x(11) $yn0 w 0.5 l 0.15 {*}$top1
+    # quarter tail unit, gate level with the bar
+    cmp_dev MTN2 $n18 $x(5) [expr {$yn0 + 0.75}] w 0.5 l 1 {*}$top1
     # n pair, abba
     cmp_dev MN1a $nlvt $x(2) $yn1 w 4 l 0.5 {*}$top1
     cmp_dev MN2a $nlvt $x(3) $yn1 w 4 l 0.5 {*}$top1
     cmp_dev MN2b $nlvt $x(4) $yn1 w 4 l 0.5 {*}$top1
     cmp_dev MN1b $nlvt $x(5) $yn1 w 4 l 0.5 {*}$top1
+    # second stage beside the pairs: short r and s
+    cmp_dev MS $nlvt $x(6) $yn1 w 1 l 0.25 {*}$top1
+    cmp_dev MIN $n18 $x(7) $yn1 w 0.5 l 0.15 {*}$top1
+    cmp_dev MSL $plvt $x(6) $yp1 w 2 l 1 {*}$top1
+    cmp_dev MIP $p18 $x(7) $yp1 w 1 l 0.15 {*}$top1
     # p pair, abba (gates down)
     cmp_dev MP1a $plvt $x(2) $yp1 w 2 l 1 {*}$bot1
     cmp_dev MP2a $plvt $x(3) $yp1 w 2 l 1 {*}$bot1
@@ -130,8 +135,6 @@ proc draw_cmp {} {
     for {set i 1} {$i <= 4} {incr i} {
         cmp_dev MTP$i $plvt $x([expr {$i + 5}]) $yp0 w 2 l 1 {*}$bot1
     }
-    cmp_dev MSL $plvt $x(10) $yp0 w 2 l 1 {*}$bot1
-    cmp_dev MIP $p18 $x(11) $yp0 w 1 l 0.15 {*}$bot1
 
     # well and taps
     cmp_rect nwell 0.2 10.2 [expr {$xr - 0.2}] $top
@@ -151,30 +154,34 @@ proc draw_cmp {} {
     foreach i {0 2 3 4} {
         cmp_rect metal1 [expr {$x($i) + 0.53}] 0.8 [expr {$x($i) + 0.76}] 1.4
     }
-    cmp_rect metal1 [expr {$x(10) + 0.155}] 0.8 [expr {$x(10) + 0.385}] 1.9
-    cmp_rect metal1 [expr {$x(11) + 0.105}] 0.8 [expr {$x(11) + 0.335}] 2.1
-    for {set i 0} {$i <= 10} {incr i} {
+    cmp_rect metal1 [expr {$x(6) + 0.155}] 0.8 [expr {$x(6) + 0.385}] 6.5
+    cmp_rect metal1 [expr {$x(7) - 0.335}] 0.8 [expr {$x(7) - 0.105}] 6.75
+    for {set i 0} {$i <= 9} {incr i} {
         cmp_rect metal1 [expr {$x($i) + 0.53}] 15.75 [expr {$x($i) + 0.76}] 16.25
     }
-    cmp_rect metal1 [expr {$x(11) + 0.105}] 15.25 [expr {$x(11) + 0.335}] 16.25
 
     # gate bars: nbias, l (n side); da, db, pb (p side)
     cmp_rect metal1 0 3.445 [expr {$x(2) + 0.48}] 3.775
     cmp_rect metal1 [expr {$x(3) - 0.76}] 3.445 [expr {$x(4) + 0.48}] 3.775
     cmp_rect metal1 [expr {$x(0) - 0.76}] 13.35 [expr {$x(1) + 0.48}] 13.68
     cmp_rect metal1 [expr {$x(2) - 0.48}] 13.35 [expr {$x(3) + 0.48}] 13.68
-    cmp_rect metal1 [expr {$x(4) - 0.76}] 13.35 [expr {$x(10) + 0.48}] 13.68
+    cmp_rect metal1 [expr {$x(4) - 0.76}] 13.35 [expr {$x(9) + 0.48}] 13.68
     # diodes
     cmp_rect metal1 [expr {$x(3) - 0.76}] 3.25 [expr {$x(3) - 0.53}] 3.5
     foreach i {0 3 4 5} {
         cmp_rect metal1 [expr {$x($i) - 0.76}] 13.6 [expr {$x($i) - 0.53}] 13.9
     }
+    # quarter tail unit: source, gate pad
+    cmp_rect metal1 [expr {$x(5) - 0.76}] 0.8 [expr {$x(5) - 0.53}] 3.0
+    cmp_rect metal1 [expr {$x(5) - 0.48}] 3.445 [expr {$x(5) + 0.48}] 3.775
+    cmp_rect metal1 [expr {$x(5) - 0.145}] 3.445 [expr {$x(5) + 0.145}] 4.46
     # pbm link
     cmp_rect metal1 [expr {$x(1) + 0.53}] 2.71 [expr {$x(2) - 0.53}] 3.01
     # gate pads of small devices
-    cmp_rect metal1 [expr {$x(10) - 0.145}] 2.96 [expr {$x(10) + 0.145}] 3.775
-    cmp_rect metal1 [expr {$x(11) - 0.145}] 2.71 [expr {$x(11) + 0.145}] 4.36
-    cmp_rect metal1 [expr {$x(11) - 0.145}] 13.35 [expr {$x(11) + 0.145}] 14.13
+    cmp_rect metal1 [expr {$x(6) - 0.145}] 7.36 [expr {$x(6) + 0.145}] 8.96
+    cmp_rect metal1 [expr {$x(7) - 0.145}] 7.11 [expr {$x(7) + 0.145}] 8.36
+    cmp_rect metal1 [expr {$x(6) - 0.145}] 12.59 [expr {$x(6) + 0.145}] 13.68
+    cmp_rect metal1 [expr {$x(7) - 0.145}] 12.2 [expr {$x(7) + 0.145}] 12.6
     # pair gates
     foreach i {2 3 4 5} {
         cmp_rect metal1 [expr {$x($i) - 0.15}] 8.86 [expr {$x($i) + 0.15}] 10.575
@@ -184,7 +191,14 @@ proc draw_cmp {} {
     cmp_stack [expr {$x(0) - 0.645}] 2.30
     cmp_v3 [expr {$x(0) - 0.645}] 2.30 5.3
     cmp_via2 [expr {$x(0) - 0.645}] 5.3
-    cmp_h2 [expr {$x(0) - 0.645}] [expr {$x(5) + 0.395}] 5.3
+    cmp_h2 [expr {$x(0) - 0.645}] [expr {$x(5) + 0.645}] 5.3
+    cmp_via1 [expr {$x(5) + 0.645}] 3.05
+    cmp_rect metal2 [expr {$x(5) + 0.495}] 3.05 [expr {$x(5) + 0.795}] 5.3
+    # nbias to MTN2
+    cmp_via1 4.6 3.61
+    cmp_rect metal2 4.45 3.61 4.75 4.45
+    cmp_h2 4.45 $x(5) 4.3
+    cmp_via1 $x(5) 4.3
     foreach i {2 3 4 5} {cmp_via1 [expr {$x($i) + 0.395}] 5.3}
     # da
     cmp_h2 $x(0) [expr {$x(5) - 0.395}] 7.5
@@ -201,28 +215,29 @@ proc draw_cmp {} {
     cmp_v3 $xdb 8.1 13.515
     cmp_stack $xdb 13.515
     # pb
-    set xpb 14.2
+    set xpb 12.3
     cmp_via1 [expr {$x(1) - 0.645}] 1.74
     cmp_h2 [expr {$x(1) - 0.645}] $xpb 1.74
     cmp_via2 $xpb 1.74
     cmp_v3 $xpb 1.74 13.515
     cmp_stack $xpb 13.515
     # tp
-    set xtp [expr {$x(7) - 0.645}]
-    foreach i {2 3 4 5} {cmp_via1 [expr {$x($i) + 0.645}] 11.22}
-    cmp_h2 [expr {$x(2) + 0.645}] $xtp 11.22
-    cmp_via2 $xtp 11.22
-    cmp_v3 $xtp 11.22 14.3
+    set xtp [expr {$x(5) + 0.645}]
+    foreach i {2 3 4 5} {cmp_via1 [expr {$x($i) + 0.645}] 11.78}
+    cmp_h2 [expr {$x(2) + 0.645}] $xtp 11.78
+    cmp_via2 $xtp 11.78
+    cmp_v3 $xtp 11.78 14.3
     cmp_via2 $xtp 14.3
     foreach i {6 7 8 9} {cmp_via1 [expr {$x($i) - 0.645}] 14.3}
-    cmp_h2 [expr {$x(6) - 0.645}] [expr {$x(9) - 0.645}] 14.3
+    cmp_h2 $xtp [expr {$x(9) - 0.645}] 14.3
     # l
     set xl [expr {$x(2) - 0.645}]
     cmp_stack $xl 14.86
     cmp_v3 $xl 3.61 14.86
-    cmp_stack $xl 11.78
-    cmp_h2 $xl [expr {$x(5) - 0.645}] 11.78
-    cmp_via1 [expr {$x(5) - 0.645}] 11.78
+    # l below tp: tp shields r from l
+    cmp_stack $xl 11.22
+    cmp_h2 $xl [expr {$x(5) - 0.645}] 11.22
+    cmp_via1 [expr {$x(5) - 0.645}] 11.22
     cmp_via2 $xl 3.61
     cmp_h2 $xl $x(3) 3.61
     cmp_via1 $x(3) 3.61
@@ -231,9 +246,9 @@ proc draw_cmp {} {
     set xrc [expr {$x(1) - 0.645}]
     cmp_stack $xr3 2.30
     cmp_v3 $xr3 2.30 12.34
-    cmp_via2 $xr3 3.61
-    cmp_h2 $xr3 $x(10) 3.61
-    cmp_via1 $x(10) 3.61
+    cmp_via2 $xr3 8.8
+    cmp_h2 $xr3 $x(6) 8.8
+    cmp_via1 $x(6) 8.8
     cmp_stack $xr3 12.34
     cmp_h2 $xrc $xr3 12.34
     cmp_via1 [expr {$x(3) - 0.645}] 12.34
@@ -241,23 +256,32 @@ proc draw_cmp {} {
     cmp_v3 $xrc 12.34 14.86
     cmp_stack $xrc 14.86
     # s
-    set xs [expr {$x(10) - 0.645}]
-    cmp_stack $xs 14.3
-    cmp_v3 $xs 2.30 14.3
-    cmp_via2 $xs 13.515
-    cmp_h2 $xs $x(11) 13.515
-    cmp_via1 $x(11) 13.515
-    cmp_via2 $xs 4.2
-    cmp_h2 $xs $x(11) 4.2
-    cmp_via1 $x(11) 4.2
-    cmp_via2 $xs 2.30
-    cmp_h2 $xs [expr {$x(10) - 0.27}] 2.30
-    cmp_via1 [expr {$x(10) - 0.27}] 2.30
+    set xs [expr {$x(6) - 0.27}]
+    cmp_stack $xs 6.7
+    cmp_v3 $xs 6.7 12.4
+    cmp_via2 $xs 8.2
+    cmp_h2 $xs $x(7) 8.2
+    cmp_via1 $x(7) 8.2
+    cmp_via2 $xs 12.4
+    cmp_h2 [expr {$x(6) - 0.645}] $x(7) 12.4
+    cmp_via1 [expr {$x(6) - 0.645}] 11.9
+    cmp_rect metal2 [expr {$x(6) - 0.835}] 11.71 [expr {$xs + 0.19}] 12.59
+    cmp_via1 $x(7) 12.4
+    # vdd of the second stage
+    set xv [expr {$x(6) + 0.645}]
+    cmp_stack $xv 11.6
+    cmp_v3 $xv 11.6 16.6
+    cmp_stack $xv 16.6
+    cmp_h2 $xv [expr {$x(7) - 0.22}] 11.6
+    cmp_via1 [expr {$x(7) - 0.22}] 11.6
     # outp
-    set xo [expr {$x(11) - 0.22}]
-    cmp_stack $xo 2.30
-    cmp_v3 $xo 2.30 14.86
-    cmp_stack $xo 14.86
+    set xo [expr {$x(7) + 0.22}]
+    cmp_via2 $xo 2.30
+    cmp_v3 $xo 2.30 10.7
+    cmp_via1 $xo 6.75
+    cmp_via2 $xo 6.75
+    cmp_stack $xo 10.7
+    cmp_rect metal1 [expr {$xo - 0.115}] 10.55 [expr {$xo + 0.115}] 11.3
     cmp_h2 $xo $xr 2.30
     # inp, inn
     cmp_h2 0 $x(5) 9.5

@@ -99,6 +99,24 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1220 30 2 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 0 2 0 {name=l20 sig_type=std_logic lab=vss}
 T {n pair tail 10 uA} 1260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -350 0 0 {name=MTN2
+W=0.5
+L=1
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -380 2 0 {name=l100 sig_type=std_logic lab=tn}
+C {devices/lab_pin.sym} 1180 -350 0 0 {name=l101 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1220 -320 2 0 {name=l102 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 -350 2 0 {name=l103 sig_type=std_logic lab=vss}
+T {quarter unit: tail 12.5 uA} 1260 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=MN1
 W=8
 L=0.5

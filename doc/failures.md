@@ -85,3 +85,15 @@ The first assembly of the core extracted 1.16 to 1.24 fF from out to inn against
 ## Drawn blocks, DRC
 
 The comparator's first layout had a metal2 notch (met2.2) where a 0.32 um via1 pad met a 0.38 um via2 pad; every metal2 via pad is 0.38 um now. The reset network's MIM units at 1.0 um spacing broke capm.11 and met3.3c at the plate joints; they are 1.2 um apart. The OTA's first transistor fingers of 5 and 6.5 um fell in other model bins than the schematic's devices, and the extracted OTA lost about 20 % of its unity-gain frequency; every finger now stays in its schematic device's bin.
+
+## Break-before-make gap read negative on the extracted core
+
+On the extracted core the SPDT bench read +0.11 ns when cr leaves vref and -0.72 ns when it returns, where the schematic read about +0.9 ns. The switch was not at fault: from the channel currents of the extracted transistors the gap was 1.5 to 3.2 ns at every corner. The bench pulled cr to 0.7 V through 10 kOhm, so each side carried 30 uA when on, and it called a side on above 3 uA. Wiring capacitance of 1 to 4 fF from rst3, bb, bd and cr into vref and out, driven at volts per nanosecond, pushed that much current into the sources while both sides were off. The bench now holds cr with a source, so each side carries 0.3 to 1.1 mA when on, and counts a side as off below 10 % of its own on current: 1.95, 3.00 and 1.49 ns at tt, ss_cold and ff_hot. The vref and out lanes in the reset network were also moved away from the rst3 and SPDT driver lines, which cut those couplings to a few tenths of a fF.
+
+## rst2 without its pfet
+
+rst2 closes the loop at Vref, where inn and out both sit near 0.4 V. There the lvt pfet of the transmission gate has 0.4 V of gate drive against a threshold of 0.46 V at tt and 0.68 V at ss_cold, and carried 0.2 Ohm of the gate's 572 Ohm on the schematic, while its source and drain wiring added about 0.3 fF from out to inn and half of rst2's injected charge. rst2 is now the lvt nfet alone with its half-size dummy: 499, 582 and 448 Ohm at tt, ss_cold and ff_hot, 0.39 fC injected at tt where the gate injected 0.80 fC, and an out-to-inn capacitance of 0.47, 0.41 and 0.49 fF.
+
+## Comparator delay on the extracted core
+
+The drawn comparator read 4.67, 6.33 and 3.75 ns at tt, ss_cold and ff_hot against 3.06 ns for the same circuit on the schematic at tt; nbias and the supply current were the same in both views. Deleting the comparator's wiring capacitors from the extraction brought ss_cold back from 6.34 to 4.17 ns, 1.77 ns of it on node r, which rests near ground and must slew to the second stage's trip point. The second stage now sits beside the input pairs and a quarter-unit tail device adds 2.3 uA to the n pair: 4.29, 5.69 and 3.47 ns. The row stays missed at tt and ss_cold; doc/attempts/cmp_delay.md has the attempts. While drawing, widening the n tail device in place ran it into the tap strip and shorted tn to vss (LVS); the added current now comes from its own device in a free slot.
