@@ -13,7 +13,8 @@ x1 vdd 0 vref pd ainn cr hi 0 hi drive inp inn outp core
 cpd pd 0 0.5p
 cint pd cr 0.2p
 cdr drive 0 1p
-rinn ainn vref 1g
+* the ota as a follower of vref, so that its high-gain point does not stall the operating point
+rfb drive ainn 1k
 
 * inp: the ota output (low impedance). 0..250 ns: 0.4 V, then 12.5 mV/ns to 1.3 V, crossing the taps
 * at 116, 132, 148, 164 ns. 250 ns on: per tap, 0.1 mV/ns from tap - 25 mV to tap + 25 mV.
