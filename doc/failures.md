@@ -97,3 +97,7 @@ rst2 closes the loop at Vref, where inn and out both sit near 0.4 V. There the l
 ## Comparator delay on the extracted core
 
 The drawn comparator read 4.67, 6.33 and 3.75 ns at tt, ss_cold and ff_hot against 3.06 ns for the same circuit on the schematic at tt; nbias and the supply current were the same in both views. Deleting the comparator's wiring capacitors from the extraction brought ss_cold back from 6.34 to 4.17 ns, 1.77 ns of it on node r, which rests near ground and must slew to the second stage's trip point. The second stage now sits beside the input pairs and a quarter-unit tail device adds 2.3 uA to the n pair: 4.29, 5.69 and 3.47 ns. The row stays missed at tt and ss_cold; doc/attempts/cmp_delay.md has the attempts. While drawing, widening the n tail device in place ran it into the tap strip and shorted tn to vss (LVS); the added current now comes from its own device in a free slot.
+
+## Phase margin at one crossing
+
+`make crossings` on the extracted core read 58.3 degrees at ss, -40 C, 1.62 V with res and cap low, the reset loop being the worst (61.0 degrees there on the schematic). The three sign-off corners keep 64.8 to 70.8 degrees. Larger Miller capacitors would restore it but lower the unity-gain frequency of the integrating loops, whose lag already takes most of function_tt's 2 % at tt (1.89 %), so the case is listed open in signoff/pending.
