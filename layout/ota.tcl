@@ -1,23 +1,3 @@
-# Layout of the block ota (folded-cascode OTA, class-AB output, Miller-compensated) on SKY130, in Magic.
-#
-# Standalone, from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl </dev/null
-# writes build/layout/ota.gds (top cell ota, subcells ota_*) and the .mag views beside it, and exits 1
-# if Magic's DRC finds anything. Sourced with ::ota_lib_only set, it only defines ota::draw, which draws
-# cell ota (and its subcells) in the running session; everything else lives in namespace ota.
-#
-# Floor plan (um, origin at the bottom left; 86 x 60.2):
-#   left   input pair XM1/XM2 in its own n-well (bulk tail): 8 + 8 fingers A B B A A B B A with a dummy
-#          at each end, an n+ ring on tail inside the well and a p+ ring on vss around it; XMT above,
-#          its tail columns straight over the pair's; sinks XMS1/XMS2 (A B B A) and cascodes below;
-#          RD1, RD2, RDR and RS above the vss rail
-#   middle XMBF/XMBC/XMBS, XMPD/XMPM, mirror XMP3/XMP4 (A B B A, dummies), XMPB1, XMU2 in the top band;
-#          class-AB pair XMNC/XMPC (XMPC in a well on p), XMPB2 (well on vq); NMOS bias row at the bottom
-#   right  XMP6 at the top, XMN6 right of CC1 (21 x 21) and CC2 (16 x 16), RZ1 and RZ2 under the caps
-# Ports: inp, inn on m2 at the left edge; out, nbias on m2 at the right edge; vdd rail (m1) along the
-# top, vss rail (m1) along the bottom. met3/met4 only in and at the MIMs, none within 17 um of the top.
-# Wiring: li gate straps (m1 over the long ones), m1 vertical, m2 horizontal.
-
 namespace eval ::ota {
     # drawing helpers (um, 5 nm grid)
     proc q {v} { return [format %.3f [expr {round($v*200.0)/200.0}]] }
@@ -60,7 +40,6 @@ namespace eval ::ota {
         R m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
     }
 
-    # ------------------------------------------------------------------
     # A row of fingers. islands: list of {col gate col gate ... col} (nets, gate labels).
     # bars: dict label -> t|b (which side the gate's poly bar and li strap go).
     # type: nfet nfetlvt pfet pfetlvt. Returns a dict:
@@ -282,10 +261,10 @@ namespace eval ::ota {
     # a y of the input-pair region as first laid out (pair at PY 35.4), moved with the pair
     proc Y {v} { variable dy; return [expr {$v + $dy}] }
 
-# ---------------------------------------------------------------- the cell
+# the cell
     # draws cell ota (and its subcells ota_*) in the current Magic session
     proc draw {} {
-        # ---------------------------------------------------------------- placement
+        # placement
         # Finger widths keep each device in the model bin of its schematic W (the kit bins on the whole W,
         # while each drawn finger is extracted as a device of its own): fingers of 7 um or more wherever the
         # schematic's W is.
@@ -300,21 +279,21 @@ namespace eval ::ota {
         mkmim ota_mim16 16 16
         load ota
         set TOP 58.0
-        # ----- column L: input pair (own n-well on tail), rings
+        # column L: input pair (own n-well on tail), rings
         set PX 4.0 ; set PY 34.47
         variable dy
         set dy [expr {$PY - 35.4}]
         set pair [row $PX $PY 12.5 1 pfetlvt {{tail DL tail A f2 A tail B f1 B tail B f1 B tail A f2 A tail A f2 A tail B f1 B tail B f1 B tail A f2 A tail DR tail}} {DL t DR t A t B b}]
-        # ----- XMT above the pair (7 x 7.43): its tail columns straight over the pair's c5, c7, c9, c11
+        # XMT above the pair (7 x 7.43): its tail columns straight over the pair's c5, c7, c9, c11
         set TX [expr {$PX + 5*1.29}]
         set xmt [row $TX [expr {$TOP-7.43}] 7.43 1 pfetlvt {{tail G vdd G tail G vdd G tail G vdd G tail G vdd}} {G b}]
-        # ----- sinks XMS1 (outer) / XMS2 (inner), A B B A, 11 um fingers
+        # sinks XMS1 (outer) / XMS2 (inner), A B B A, 11 um fingers
         set SX 4.0 ; set SY 18.77
         set snk [row $SX $SY 11 2 nfet {{s1 G f1} {f2 G s2 G f2} {f1 G s1}} {G b}]
-        # ----- cascodes XMC1 / XMC2, one 10 um finger each
+        # cascodes XMC1 / XMC2, one 10 um finger each
         set CX 17.0 ; set CY [expr {$SY + 1.0}]
         set cas [row $CX $CY 10 0.5 nfetlvt {{f1 G m} {f2 G n}} {G b}]
-        # ----- top band (vdd well)
+        # top band (vdd well)
         # XMBF, XMBC, XMBS (5 um each)
         set pbb [row 21.0 [expr {$TOP-5}] 5 1 pfetlvt {{sg G vdd G vcn} {vdd G vbn}} {G b}]
         # XMPD (1 x 10) and XMPM (2 x 10)
@@ -329,7 +308,7 @@ namespace eval ::ota {
         set p6 [row $OX [expr {$TOP-10}] 10 1 pfetlvt {{out G vdd G out G vdd G out}} {G b}]
         # XMN6 (1 x 10) right of CC1
         set n6 [row 83.2 36.5 10 1 nfetlvt {{out G vss}} {G t}]
-        # ----- bottom NMOS bias row (column M)
+        # bottom NMOS bias row (column M)
         set NY 3.0
         set sr  [row 34.5 $NY 4 2 nfet {{sg G sr}} {G t}]
         set cb  [row 37.5 $NY 0.5 2 nfet {{vss G vcn}} {G t}]
@@ -337,11 +316,11 @@ namespace eval ::ota {
         set ur  [row 48.5 $NY 1 1 nfet {{vss U3 su} {nbias U1 pb}} {U3 t U1 t}]
         set bk  [row 52.5 $NY 0.5 1 nfet {{vss G vbp}} {G t}]
         set nb1 [row 54.5 $NY 1.43 1 nfetlvt {{vss G vm}} {G t}]
-        # ----- class AB and its bias (column M, upper)
+        # class AB and its bias (column M, upper)
         set nbc [row 40.0 40.0 2 0.5 nfetlvt {{vm G vbn} {p G n}} {G t}]
         set pcr [row 47.5 44.0 4 0.5 pfetlvt {{p G n}} {G b}]
         set pb2 [row 52.0 44.0 4 0.5 pfetlvt {{vq G vbp}} {G b}]
-        # ----- resistor bank above the vss rail (column L): RD1, RD2, RDR, RS; first ends at y 3.3
+        # resistor bank above the vss rail (column L): RD1, RD2, RDR, RS; first ends at y 3.3
         set HB 3.3
         set res [dict create]
         dict set res RD1 [psnake ota_rd 8.0 2 3.0 $HB]
@@ -351,16 +330,16 @@ namespace eval ::ota {
         # RZ1, RZ2 under the MIMs, both ends at the bottom
         dict set res RZ1 [psnake ota_rz1 9.86 4 61.0 25.3]
         dict set res RZ2 [psnake ota_rz2 7.86 4 61.0 5.2]
-        # ----- MIMs (column R)
+        # MIMs (column R)
         set C1X 71.0 ; set C1Y 30.5
         place ota_mim21 $C1X $C1Y
         set C2X 68.5 ; set C2Y 10.2
         place ota_mim16 $C2X $C2Y
 
-        # ---------------------------------------------------------------- routing
+        # routing
         set XR 86.0
         set YT 60.2
-        # ===== rails
+        # rails
         R m1 0 0 $XR 1.2
         tapstrip p 0.3 [expr {$XR-0.3}] 0.6
         R m1 0 58.7 $XR $YT
@@ -371,7 +350,7 @@ namespace eval ::ota {
         foreach r [list $xmt $pbb $pba $mir $pb1 $u2 $p6] {
             foreach x [colsof $r vdd] { ext $r $x 58.9 }
         }
-        # ===== input pair: n-well on tail with an n+ ring, p+ ring on vss outside it
+        # input pair: n-well on tail with an n+ ring, p+ ring on vss outside it
         R nwell 2.92 [Y 33.65] 28.59 [Y 49.65]
         ntapring 3.1 [Y 33.83] 28.41 [Y 49.47]
         foreach x [colsof $xmt tail] { ext $pair $x [expr {$TOP-7.43+0.1}] ; MC $x [Y 49.22] }
@@ -411,7 +390,7 @@ namespace eval ::ota {
         R m2 6.565 [expr {$F2Y-0.16}] 7.285 [expr {$F2Y+0.16}]
         H m2 $F1Y 6.435 22.205
         H m2 $F2Y 6.725 24.785
-        # ===== top band: XMT gate, pb diode, current-source drains to the trunks
+        # top band: XMT gate, pb diode, current-source drains to the trunks
         set YPBT [by $xmt G]
         gpad $xmt G 18.98
         H m2 $YPBT 18.98 30.345
@@ -430,7 +409,7 @@ namespace eval ::ota {
         V1 32.925 52.8 ; H m2 52.8 32.925 63.3
         V m2 63.3 52.8 [by $u2 G]
         gpad $u2 G 63.3
-        # ===== sinks
+        # sinks
         gpad $snk G 13.5
         set ysg [by $snk G]
         H m2 $ysg 13.5 35.5 ; V1 35.5 $ysg
@@ -440,13 +419,13 @@ namespace eval ::ota {
         lassign [dict get $res RD2] - - x2 hb
         V1 $x2 $hb ; V m2 $x2 $hb [expr {$SY-1.2}] ; H m2 [expr {$SY-1.2}] $x2 9.415
         V1 9.415 [expr {$SY-1.2}] ; ext $snk 9.415 [expr {$SY-1.2}]
-        # ===== cascodes: gate vcn, drains m and n
+        # cascodes: gate vcn, drains m and n
         gpad $cas G 18.28
         H m2 [by $cas G] 18.28 36.2 ; V1 36.2 [by $cas G]
         set YM [expr {$CY+7.5}] ; set YNC [expr {$CY+6.3}]
         V1 17.935 $YM ; H m2 $YM 17.935 38.145 ; V1 38.145 $YM
         V1 19.415 $YNC ; H m2 $YNC 19.415 42.415 ; V1 42.415 $YNC
-        # ===== resistor bank: first ends to the vss rail, far ends of RDR (sr) and RS (ns)
+        # resistor bank: first ends to the vss rail, far ends of RDR (sr) and RS (ns)
         foreach name {RD1 RD2 RDR RS} {
             lassign [dict get $res $name] x0 y0
             R m1 [expr {$x0-0.295}] 1.0 [expr {$x0+0.295}] $y0
@@ -456,7 +435,7 @@ namespace eval ::ota {
         lassign [dict get $res RS] - - xl yl
         V1 $xl $yl ; H m2 $yl $xl 47.785
         foreach x [colsof $nbr ns] { ext $nbr $x $yl ; V1 $x $yl }
-        # ===== bottom NMOS row
+        # bottom NMOS row
         diode $sr 34.645 G ; ext $sr 34.645 $YSG ; V1 34.645 $YSG ; H m2 $YSG 34.645 35.5
         diode $cb 39.935 G ; ext $cb 39.935 $YVC ; V1 39.935 $YVC ; H m2 $YVC 36.2 39.935
         diode $nbr 40.645 G ; ext $nbr 40.645 $YNB ; V1 40.645 $YNB
@@ -472,19 +451,19 @@ namespace eval ::ota {
         # nbias out to the right edge over the vss rail
         V m2 53.29 $YNB 0.6 ; H m2 0.6 53.29 [expr {$XR-0.13}]
         diode $nb1 55.935 G
-        # ===== mirror XMP3/XMP4 (gate m), T_m down to the cascode drain m
+        # mirror XMP3/XMP4 (gate m), T_m down to the cascode drain m
         diode $mir 38.145 G
         diode $mir 51.885 G
         track $mir m 57.0
         ext $mir 38.145 $YM
-        # ===== vbn: XMBS drain to XMNB2 (diode) and XMNC gate
+        # vbn: XMBS drain to XMNB2 (diode) and XMNC gate
         H m2 45.0 36.9 40.935
         diode $nbc 40.935 G
         ext $nbc 40.935 45.0 ; V1 40.935 45.0
-        # ===== vm: XMNB1 (diode, bottom row) to XMNB2 source
+        # vm: XMNB1 (diode, bottom row) to XMNB2 source
         ext $nb1 55.935 12.0 ; V1 55.935 12.0 ; H m2 12.0 40.145 55.935 ; V1 40.145 12.0
         ext $nbc 40.145 12.0
-        # ===== n: cascode drain -> XMNC source, XMPC drain, XMN6 gate, RZ1
+        # n: cascode drain -> XMNC source, XMPC drain, XMN6 gate, RZ1
         set YN 43.7 ; set YP 49.0
         ext $nbc 42.415 $YNC
         ext $nbc 42.415 $YN ; V1 42.415 $YN
@@ -492,7 +471,7 @@ namespace eval ::ota {
         H m2 $YN 42.415 84.0
         V m2 84.0 $YN [by $n6 G]
         gpad $n6 G 84.0
-        # ===== p: mirror drain -> XMNC drain, XMPC source and well, XMP6 gate, RZ2
+        # p: mirror drain -> XMNC drain, XMPC source and well, XMP6 gate, RZ2
         ext $mir 45.015 $YP ; V1 45.015 $YP
         ext $nbc 41.625 $YP ; V1 41.625 $YP
         ext $pcr 47.645 $YP ; V1 47.645 $YP
@@ -503,21 +482,21 @@ namespace eval ::ota {
         R nwell 46.17 43.82 48.76 48.18
         vtapstrip n 46.6 44.0 48.0
         V m1 46.6 47.9 $YP ; V1 46.6 $YP
-        # ===== vq: XMPB1 (diode) -> XMPB2 source and well
+        # vq: XMPB1 (diode) -> XMPB2 source and well
         diode $pb1 53.145 G
         R nwell 50.92 43.82 53.26 48.18
         vtapstrip n 51.35 44.0 48.0
         ext $pb1 53.145 48.5 ; ext $pb2 52.145 48.5
         H m1 48.5 51.35 53.145 ; V m1 51.35 47.9 48.5
-        # ===== vbp: XMPB2 (diode) -> XMPC gate, XMBK drain
+        # vbp: XMPB2 (diode) -> XMPC gate, XMBK drain
         diode $pb2 52.935 G
         R li 48.2 [expr {[by $pcr G]-0.085}] 52.4 [expr {[by $pcr G]+0.085}]
         ext $pb2 52.935 42.5 ; H m1 42.5 52.935 53.935
         ext $bk 53.935 42.5
-        # ===== su: XMU2 drain -> XMU3 drain, XMU1 gate
+        # su: XMU2 drain -> XMU3 drain, XMU1 gate
         ext $ur 49.935 49.5 ; V1 49.935 49.5 ; H m2 49.5 49.935 55.645 ; V1 55.645 49.5
         ext $u2 55.645 49.5
-        # ===== substrate taps away from the rails
+        # substrate taps away from the rails
         # between sinks and cascodes, tied over m2 to the left tap
         vtapstrip p 15.9 [expr {$SY+0.5}] [expr {$SY+11}]
         V1 2.3 [Y 29.5] ; V1 15.9 [Y 29.5] ; H m2 [Y 29.5] 2.3 15.9
@@ -531,11 +510,11 @@ namespace eval ::ota {
         vtapstrip p 85.4 36.5 46.5
         V m1 85.4 1.0 36.6 0.5
         ext $n6 84.635 36.0 ; H m1 36.0 84.635 85.4
-        # ===== out: XMP6 drains, XMN6 drain, MIM top plates, to the right edge
+        # out: XMP6 drains, XMN6 drain, MIM top plates, to the right edge
         track $p6 out 50.5
         H m2 50.5 81.305 [expr {$XR-0.13}]
         ext $n6 83.345 50.5 ; V1 83.345 50.5
-        # ===== RZ1 (under CC1): zn - RZ1 - n ; RZ2 (under CC2): zp - RZ2 - p
+        # RZ1 (under CC1): zn - RZ1 - n ; RZ2 (under CC2): zp - RZ2 - p
         # the bottom plates are reached on m3 tabs left of the caps (no via2 under capm)
         foreach name {RZ1 RZ2} {
             lassign [dict get $res $name] x0 y0
@@ -549,13 +528,13 @@ namespace eval ::ota {
         lassign [dict get $res RZ2] - - xl yl
         set yb [q [expr {$yl-0.45}]]
         V1 58.5 $YP ; V m1 58.5 $YP $yb ; V1 58.5 $yb ; H m2 $yb 58.5 $xl ; V1 $xl $yb
-        # ===== MIM top plates (out): CC2 to CC1 on m4, CC1 down to m2 and over to XMN6's drain
+        # MIM top plates (out): CC2 to CC1 on m4, CC1 down to m2 and over to XMN6's drain
         R m4 66.0 17.5 68.0 20.7
         R m4 78.6 40.5 80.4 43.0
         R m3 78.7 42.4 81.0 43.2
         V3 79.1 42.8 ; V2 80.6 42.8
         H m2 42.8 80.6 83.345 ; V1 83.345 42.8
-        # ===== m1 straps over the long gate bars
+        # m1 straps over the long gate bars
         strap $pair A [colsof $xmt tail]
         strap $pair B {9.305 22.205}
         strap $xmt G [colsof $xmt tail]
@@ -565,7 +544,7 @@ namespace eval ::ota {
         strap $pba G {30.345 32.925}
         strap $mir G {38.145 45.015}
         strap $p6 G {}
-        # ===== ports
+        # ports
         lab inp m2 0.3 [by $pair A]
         lab inn m2 0.3 [by $pair B]
         lab out m2 [expr {$XR-0.3}] 50.5
@@ -576,7 +555,7 @@ namespace eval ::ota {
     }
 }
 
-# ---------------------------------------------------------------- standalone: build, check, write
+# standalone: build, check, write
 if {![info exists ::ota_lib_only]} {
     set root [file normalize [file join [file dirname [info script]] ..]]
     file mkdir [file join $root build layout]
