@@ -46,7 +46,7 @@ doc/core_layout.png shows it (`make plots`).
 ## Results
 
 Figures from `signoff run signoff/munrangectia.toml` and `signoff run signoff/core.toml`, as .ci/run called them on
-a clean clone of commit eddcdd1, read from build/signoff/NAME/spec/values.csv. In every row the integrator core is
+a clean clone of commit 70ded28, read from build/signoff/NAME/spec/values.csv. In every row the integrator core is
 its extracted layout (Magic, capacitance only); the bank, the ladder, the counter and the kit cells around it are
 schematic, which is why signoff marks mixed runs "schematic". The corners are tt (1.80 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
@@ -77,7 +77,7 @@ Rows of the project's own, behind the plan's review cases:
 | function_mc: the 1.61 uA line, 10 mismatch samples | 0 misses | 0 | | | met |
 | twoline_repeat: last line against the first, four lines | <= 2 mV | 0.065 | 0.052 | 0.003 | met |
 | twoline_segments: wrong codes in the four lines | 0 | 0 | 0 | 0 | met |
-| cmp_offset_t1..t4: mean -/+ 3 sigma, 30 samples | within +/-20 mV | -14.4 to 10.3 (worst tap) | see below | see below | met at tt |
+| cmp_offset_t1..t4: mean -/+ 3 sigma, 30 samples (widest tap) | within +/-20 mV | -14.4 to 10.3 | -15.0 to 15.0 | -14.2 to 8.3 | met |
 | cmp_delay: comparator delay on 12.5 mV/ns | <= 4 ns | 4.29 | 5.69 | 3.47 | missed (pending) |
 | spdt_gap: SPDT break-before-make | >= 0.2 ns | 1.95 | 3.00 | 1.49 | met |
 | rst1_ron: reset switch on-resistance | <= 400 Ohm | 188 | 243 | 161 | met |
@@ -85,8 +85,7 @@ Rows of the project's own, behind the plan's review cases:
 | bank_unit: MIM unit | 199 to 201 fF | 200.0 | | | met |
 | ladder_t1..t4: taps | +/-5 mV | 0.6005 / 0.8002 / 0.9998 / 1.1995 | 0.6004 / 0.8001 / 0.9999 / 1.1996 | 0.6005 / 0.8002 / 0.9998 / 1.1995 | met |
 
-The comparator's offset rows ran at tt alone in that run; they now run at every corner, and the figures at
-ss_cold and ff_hot come from the next CI run. The noise estimate adds rst2's kT/C on inn (design review D13) in
+The noise estimate adds rst2's kT/C on inn (design review D13) in
 `noise.dr_rst2_db`. At ff_hot the noise bench's operating point converges only through ngspice's transient
 fallback, as signoff notes. The core configuration ends SIGNOFF PASS (DRC clean in the kit's KLayout deck and in
 Magic's full rules, LVS matched, coi met, its layout fault caught); the channel configuration ends SIGNOFF OPEN.
@@ -97,10 +96,11 @@ one case of the linear range that reads low when the output rails at ff_hot.
 
 ## Simulation time
 
-The whole .ci/run took 19 min 15 s of wall clock on 8 cores (the channel's spec check 1139 s of it). Each
+The whole .ci/run took 17 min 55 s of wall clock on 8 cores (the channel's spec check 1063 s of it). Each
 bench's ngspice time at tt, ngspice's own total analysis time from `rusage`, is in doc/bench_times.md (generated
-by doc/bench_times.sh from the same run). The longest at tt are hold_race (683 s over its four runs), line_mc
-(651 s over ten samples), reset (346 s over thirty), line (315 s) and noise (212 s).
+by doc/bench_times.sh from the same run). The longest at tt are line_mc (594 s over ten samples), hold_race
+(582 s over its four runs), reset (351 s over thirty), line (282 s), twoline (168 s) and noise (164 s). These were
+measured with the machine fully loaded by the run itself.
 
 The reset bench starts its reset phases at 0.1 us after the operating point instead of at 0.9 us, and runs
 0.2 us in place of 1.0 us. On the schematic core with 30 samples at each corner both decks gave the same
