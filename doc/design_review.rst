@@ -45,6 +45,8 @@ Plan review
        t4, the out-side bank switches and the SPDT stall.
      - fatal
      - Every switch on out, cr or a tap is a pair of lvt devices sized at its worst pass voltage at ss_cold.
+       rst2, which only ever passes the 0.4 V reset level, is one lvt nfet with its dummy: the gate's pfet had
+       0.4 V of drive there and carried almost none of the current.
      - ``bank`` bench on-resistance sweep 0.4 to 1.45 V; ``stability`` (the loop runs through the SPDT).
    * - D5
      - A 10 x 10 um cap_mim_m3_1 unit is 206 fF at tt: reconstructing with 200 fF reads -2.9 %.
