@@ -103,9 +103,6 @@ echo "d_delay_ps = $&delay_ps"
 destroy all
 
 * race edges every 10 ps from 200 ps before the hold edge to 200 ps after d moves
-let bad = 0
-let reads_old = 0
-let reads_new = 0
 let offset = -200
 let last = delay_ps + 200
 while offset le last

@@ -10,6 +10,7 @@ save v(out) v(seg0) v(seg1) v(seg2)
 compose current values 10e-9 50e-9 170e-9 530e-9 1.61e-6 60e-9
 compose extended values 1 1 1 1 1 0
 compose expect values 0 1 2 3 4 0
+compose segment_of values 0 1 3 2 (-1) (-1) 4 (-1)
 
 * nominal polyline: Cint, the bank, the taps
 let cint = 0.2e-12
@@ -38,23 +39,8 @@ foreach tag 10n 50n 170n 530n 1610n 60n_linear
   let half = vsupply / 2
   let code = (v(seg0)[npts-1] gt half) + 2 * (v(seg1)[npts-1] gt half) + 4 * (v(seg2)[npts-1] gt half)
 
-  * one bit a step: 000 001 011 010 110; any other code is a miss
-  let seg = -1
-  if code eq 0
-    let seg = 0
-  end
-  if code eq 1
-    let seg = 1
-  end
-  if code eq 3
-    let seg = 2
-  end
-  if code eq 2
-    let seg = 3
-  end
-  if code eq 6
-    let seg = 4
-  end
+  * one bit a step: 000 001 011 010 110; any other code reads -1, a miss
+  let seg = segment_of[code]
 
   * charge law with the nominal capacitors
   let ctot = cint
