@@ -69,3 +69,9 @@ plots: doc/core_layout.png
 
 doc/core_layout.png: $(LAYOUT) doc/core_layout.py
 	$(PYTHON_EXE) doc/core_layout.py $(LAYOUT) $@
+
+.PHONY: flow
+
+# the stock OpenROAD flow on the counter, measured at the slow and fast corners (run folder build/flow)
+flow:
+	bash flow/run.sh

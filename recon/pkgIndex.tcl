@@ -1,0 +1,1 @@
+package ifneeded recon 1.0 [list source [file join $dir recon.tcl]]
