@@ -11,7 +11,8 @@ set kept {
     sky130_fd_sc_hd__xor2_1 3
     sky130_fd_sc_hd__dlygate4sd3_1 16
     sky130_fd_sc_hd__buf_4 8
-    sky130_fd_sc_hd__inv_4 8
+    sky130_fd_sc_hd__inv_4 6
+    sky130_fd_sc_hd__inv_12 2
     sky130_fd_sc_hd__buf_2 4
     sky130_fd_sc_hd__inv_2 4
 }

@@ -77,9 +77,16 @@ module seg_counter (
 
         // drivers: the true and the complement leave the same node
         (* keep *) sky130_fd_sc_hd__buf_4 pre_drive     (.A(pre_node), .X(pre[k]));
-        (* keep *) sky130_fd_sc_hd__inv_4 pre_b_drive   (.A(pre_node), .Y(pre_b[k]));
         (* keep *) sky130_fd_sc_hd__buf_4 act_drive     (.A(act_node), .X(act[k]));
-        (* keep *) sky130_fd_sc_hd__inv_4 act_b_drive   (.A(act_node), .Y(act_b[k]));
+        // complements drive the bank's pfet gates: C4's take about 0.44 pF, over inv_4's
+        // 0.27 pF limit at the slow corner, so slice 4 has inv_12 (0.67 pF)
+        if (k == 4) begin : wide
+            (* keep *) sky130_fd_sc_hd__inv_12 pre_b_drive (.A(pre_node), .Y(pre_b[k]));
+            (* keep *) sky130_fd_sc_hd__inv_12 act_b_drive (.A(act_node), .Y(act_b[k]));
+        end else begin : narrow
+            (* keep *) sky130_fd_sc_hd__inv_4 pre_b_drive  (.A(pre_node), .Y(pre_b[k]));
+            (* keep *) sky130_fd_sc_hd__inv_4 act_b_drive  (.A(act_node), .Y(act_b[k]));
+        end
         (* keep *) sky130_fd_sc_hd__buf_2 sel_drive     (.A(tap[k]), .X(sel[k]));
         (* keep *) sky130_fd_sc_hd__inv_2 sel_b_drive   (.A(tap[k]), .Y(sel_b[k]));
     end

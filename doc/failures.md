@@ -101,3 +101,19 @@ The drawn comparator read 4.67, 6.33 and 3.75 ns at tt, ss_cold and ff_hot again
 ## Phase margin at one crossing
 
 `make crossings` on the extracted core read 58.3 degrees at ss, -40 C, 1.62 V with res and cap low, the reset loop being the worst (61.0 degrees there on the schematic). The three sign-off corners keep 64.8 to 70.8 degrees. Larger Miller capacitors would restore it but lower the unity-gain frequency of the integrating loops, whose lag already takes most of function_tt's 2 % at tt (1.89 %), so the case is listed open in signoff/pending.
+
+## Kept counter cells without supplies in the flow
+
+The stock flow's power-grid step skips instances marked dont-touch when it joins supplies (ODB-0383), so the counter's kept kit cells, marked from the floorplan on, were left unpowered in the routed database while timing still passed. The flow now releases them before the power grid (flow/unkeep.tcl) and marks them again after it (flow/keep.tcl); flow/measure.tcl fails if any kept cell is missing or has a supply pin unjoined.
+
+## Break-before-make loops half untimed
+
+OpenSTA cut each cross-coupled NOR and delay-cell loop of the counter at one arc when the design was loaded, so the rise of act was never timed; a later set_disable_timing did not move the cut, and dynamic loop breaking gave the loop arc no delay. flow/measure.tcl now opens each loop once on either side and times both halves in separate sessions.
+
+## Slice 4's complement drivers over their load limit
+
+The flow added a buf_16 behind the drivers of pre4_b and act4_b: C4's pfet gates take about 0.44 pF (51 um^2 of gate), over inv_4's 0.27 pF limit in the slow Liberty, so the routed counter was no longer the netlist that the transistor benches simulate. Slice 4's complements are now inv_12 (0.67 pF); the flow adds nothing on those nets.
+
+## An unknown that was not there
+
+In the reset test, $isunknown over a concatenation of hierarchical wires inside an automatic function reported unknowns while every bit printed as 0 or 1; a smaller case did not reproduce it, and the cause is not known. The bench tests each bit on its own.
