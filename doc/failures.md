@@ -117,3 +117,7 @@ The flow added a buf_16 behind the drivers of pre4_b and act4_b: C4's pfet gates
 ## An unknown that was not there
 
 In the reset test, $isunknown over a concatenation of hierarchical wires inside an automatic function reported unknowns while every bit printed as 0 or 1; a smaller case did not reproduce it, and the cause is not known. The bench tests each bit on its own.
+
+## A clamp on the comparator's node r traded offset for delay
+
+A clamp that held r near the second stage's trip point, biased from a replica of that stage, met the 4 ns delay at every corner on the extracted core (3.73 ns at ss_cold) but moved the comparator's offset to -28.9..12.6 mV at tt and -30.9..8.8 mV at ff_hot (mean -/+ 3 sigma of 30 samples) against +/-20 mV: near the trip the clamp still conducts, so its mismatch enters the trip. It was not kept; doc/attempts/cmp_delay.md has the figures.
