@@ -34,6 +34,10 @@ foreach tag 10n 50n 170n 530n 1610n 60n_linear
     alter vrange_s dc = 0
   end
   tran 0.5n 2.9u 0 0.5n
+  * the datasheet's line curve: the 1.61 uA line's output and code, into the run folder
+  if inow gt 1.6e-6
+    wrdata line_1610n.txt v(out) v(seg0) v(seg1) v(seg2)
+  end
   let npts = length(v(out))
   let vo = v(out)[npts-1]
   let half = vsupply / 2

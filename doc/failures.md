@@ -121,3 +121,7 @@ In the reset test, $isunknown over a concatenation of hierarchical wires inside 
 ## A clamp on the comparator's node r traded offset for delay
 
 A clamp that held r near the second stage's trip point, biased from a replica of that stage, met the 4 ns delay at every corner on the extracted core (3.73 ns at ss_cold) but moved the comparator's offset to -28.9..12.6 mV at tt and -30.9..8.8 mV at ff_hot (mean -/+ 3 sigma of 30 samples) against +/-20 mV: near the trip the clamp still conducts, so its mismatch enters the trip. It was not kept; doc/attempts/cmp_delay.md has the figures.
+
+## A railed linear line that read low, not seen again
+
+A linear-range line at 2.5 uA was listed as reading 0.0007 V at ff_hot, its inn climbing from 0.14 to 0.51 V while the output railed. On the present design (counter with inv_12 drivers in slice 4, core as drawn), `signoff sim signoff/munrangectia.toml twoline --corner ff_hot` reads that line at 1.9748 V, and a copy of that run with inn saved shows inn held at 0.04 V and pd at -0.33 V from 7.5 us to the read, the output at 1.975 V. Which change removed it was not traced. The reconstruction still flags a linear output more than 200 mV under vref as saturated, and the twoline bench reads that line at every corner in each sign-off run.
