@@ -125,3 +125,11 @@ A clamp that held r near the second stage's trip point, biased from a replica of
 ## A railed linear line that read low, not seen again
 
 A linear-range line at 2.5 uA was listed as reading 0.0007 V at ff_hot, its inn climbing from 0.14 to 0.51 V while the output railed. On the present design (counter with inv_12 drivers in slice 4, core as drawn), `signoff sim signoff/munrangectia.toml twoline --corner ff_hot` reads that line at 1.9748 V, and a copy of that run with inn saved shows inn held at 0.04 V and pd at -0.33 V from 7.5 us to the read, the output at 1.975 V. Which change removed it was not traced. The reconstruction still flags a linear output more than 200 mV under vref as saturated, and the twoline bench reads that line at every corner in each sign-off run.
+
+## Model parameters that read wrong
+
+- The model read its parameter file with a `case` on a string, which Icarus mis-compares, so no value from the file was applied and nothing failed. Names are compared with `==` now; an unknown name and an unreadable file are fatal.
+- The charge each capacitor brings to pd was first simulated with ideal taps: q4 read -17 fC at tt where the transistor line's charge balance gave -74 fC. When pre4 opens, the unbalanced gate kick of its transmission gates lifts C4's plates while the switches still conduct (t4 jumps to 1.53 V, vrefc by 16 mV). The charge deck now runs the bank on the real ladder and references; the agreement at tt went from 4.6 to 0.26 mV.
+- That deck then started its counter with line low from the operating point, so the bank was never precharged (q1..q4 of +42 to +126 fC at ss_cold). line is high from the operating point on.
+- The OTA's top, taken over 500 to 600 ns of a 1 uA run, read 1.27 V at ss_cold, where the OTA slews only about 3 mV/ns; it clipped segment 4 and gave an INL of 22 % and an agreement of 114 mV. The current now starts at 30 ns and the top is the whole run's maximum.
+- The lag of segment 4 read -2 ns because the output was still settling from the joining step, and the reset level taken 60 to 100 ns after the loop closed was 0.6 mV off. The step comes later, a zero-current copy's drift is subtracted, and the reset level is taken 260 to 300 ns after the loop closes.
