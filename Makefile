@@ -62,10 +62,22 @@ test: all
 crossings: all
 	bash benches/crossings.sh doc/crossings.md
 
-.PHONY: plots
+.PHONY: plots datasheet-plots
 
-# outside CI: the layout picture in doc/, from the drawn core
-plots: doc/core_layout.png
+# outside CI: the layout picture and the datasheet's curves in doc/
+plots: doc/core_layout.png datasheet-plots
+
+# the model bench at the three corners and the line bench at tt, side by side, then doc/plots.py
+PLOTS := build/plots
+datasheet-plots: all
+	@rm -rf $(PLOTS) && mkdir -p $(PLOTS)
+	pids=""; \
+	for c in tt ss_cold ff_hot; do \
+	    signoff sim signoff/munrangectia.toml model --corner $$c --out $(PLOTS)/model-$$c > $(PLOTS)/model-$$c.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff sim signoff/munrangectia.toml line --corner tt --out $(PLOTS)/line > $(PLOTS)/line.log 2>&1 & pids="$$pids $$!"; \
+	for p in $$pids; do wait $$p || exit 1; done
+	python3 doc/plots.py $(PLOTS)
 
 doc/core_layout.png: $(LAYOUT) doc/core_layout.py
 	$(PYTHON_EXE) doc/core_layout.py $(LAYOUT) $@

@@ -33,7 +33,8 @@ foreach tag 10n 50n 170n 530n 1610n 60n_linear
   else
     alter vrange_s dc = 0
   end
-  tran 0.5n 2.9u 0 0.5n
+  * 1 ns steps at most: each test current at tt reads within 0.1 mV of 0.5 ns steps
+  tran 0.5n 2.9u 0 1n
   * the datasheet's line curve: the 1.61 uA line's output and code, into the run folder
   if inow gt 1.6e-6
     wrdata line_1610n.txt v(out) v(seg0) v(seg1) v(seg2)

@@ -6,7 +6,8 @@ line_mc: the 1.61 uA line, four switches, under mismatch
 .control
 save v(out) v(seg0) v(seg1) v(seg2)
 alter ipd dc = 1.61e-6
-tran 0.5n 2.9u 0 0.5n
+* 1 ns steps at most, as in the line bench (there each test current at tt read within 0.1 mV of 0.5 ns steps)
+tran 0.5n 2.9u 0 1n
 rusage time
 let npts = length(v(out))
 let vo = v(out)[npts-1]

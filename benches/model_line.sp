@@ -16,7 +16,8 @@ if @RANGE@ gt 0.5
 else
   alter vrange_s dc = 0
 end
-tran 0.5n 2.9u 0 0.5n
+* 1 ns steps at most: the 530 nA line at tt reads within 0.01 mV of 0.5 ns steps in two thirds of the time
+tran 0.5n 2.9u 0 1n
 rusage time
 let npts = length(v(out))
 let vo = v(out)[npts-1]

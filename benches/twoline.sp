@@ -30,7 +30,8 @@ xff2 0 seg2 0 0 vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
 
 .control
 save v(out) v(seg0) v(seg1) v(seg2) v(pd)
-tran 0.5n 11.9u 0 0.5n
+* 1 ns steps at most, as in the line bench (there each test current at tt read within 0.1 mV of 0.5 ns steps)
+tran 0.5n 11.9u 0 1n
 rusage time
 let half = @vsup[dc] / 2
 

@@ -3,8 +3,7 @@ Design review
 
 The plan was broken by hand calculation before any design work, with concrete cases worked through it. Each
 finding below is a failing case, its severity, the fix carried by the design (or the reason for none) and the
-test or run that covers it. Rows marked *pending* name a part that is not built yet; those parts stand in
-``signoff/pending`` until they are.
+test or run that covers it.
 
 Plan review
 -----------
@@ -23,16 +22,18 @@ Plan review
        the only comparator edge falls inside the clear, no capacitor switches and the output rails on Cint.
      - fatal
      - line falls at 0.850 us, while rst2 still holds out at Vref + Vos, 0.2 V under t1.
-     - ``line`` at 1.61 uA and ``sat`` at 2.5 uA, every corner; a logic-bench case with the first edge 16 ns
-       after integration starts (*pending*).
+     - ``line`` at 1.61 uA and ``sat`` at 2.5 uA, every corner; ``logic_bench`` (benches/logic_bench.sv, the
+       counter RTL around the channel model in Icarus): a current whose first cmp edge comes 16 ns after
+       integration starts counts 1 and joins C1.
    * - D2
      - Charge collected between rst1 and rst2 falling stays on pd; every bank capacitor then arrives carrying
        C_k times that offset, -4.7 % of full scale in segment 4.
      - fatal
      - rst2 falls first (0.898 us) while rst1 still clamps pd, then rst1 (0.900 us), then rst3 (0.902 us).
        rst1 has a half-size dummy and at most 400 Ohm on.
-     - ``line`` at 530 nA and 1.61 uA within 2 % at tt (``function_tt``); model agreement on both sides of the
-       t4 threshold (*pending*).
+     - ``line`` at 530 nA and 1.61 uA within 2 % at tt (``function_tt``); ``model_agree`` at every corner
+       (benches/model.tcl: transistor lines at 50 nA, 530 nA, 2 % under and over the corner's t4 threshold,
+       0.95 I_sat and 60 nA linear against the model; the model carries rst1's I R_on and vpd0).
    * - D3
      - pfet_01v8 has a threshold of 1.14 V at ss, -40 C: a pfet_01v8 pair at 0.4 V needs its source above
        the 1.62 V supply; the comparator's nfet pair has no tail headroom at 0.6 V.
@@ -69,17 +70,24 @@ Plan review
        segment.
      - serious
      - GBW of at least 30 MHz into 2 pF; bank switches with equal R_on C_k of at most 5 ns.
-     - ``line`` at 60 nA (linear) and 10 nA within 2 % at tt; model agreement (*pending*).
+     - ``line`` at 60 nA (linear) and 10 nA within 2 % at tt; ``model_agree`` at every corner, with the
+       read lag tau_n of each segment measured by the model bench's lag deck.
    * - D9
      - An ideal-law model passes its INL by construction while the transistors carry errors such as D2.
      - serious
-     - The model is to carry every term of the law from its corner's block simulations.
-     - *pending*: the model is not built yet.
+     - The model (model/channel.sv) carries every term of the law from its corner's block simulations:
+       taps, vtop and vrefc; each capacitor with its parasitics; C0, the pd node and C_oi; the reset level of
+       out and pd; rst1's R_on; the charge each capacitor brings as it joins (on the real ladder); the read
+       lag of each segment; the comparator's trip and delay at each tap.
+     - ``inl`` and ``model_agree`` at every corner (benches/model.tcl, the ``model`` bench); the planted
+       fault ``bank_c2_unit_short`` (C2 a unit short) is caught by ``inl``.
    * - D10
      - A one-hot select over four taps leaves ref floating at count 4.
      - minor
      - The counter saturates at 4 and keeps t4 selected.
-     - ``line`` at 1.61 uA reads segment 4; transistor run of the counter through six edges.
+     - ``line`` at 1.61 uA reads segment 4; transistor run of the counter through six edges; ``logic_bench``
+       (a 6 uA line and five more cmp edges: seg stays 110, sel stays on t4); the planted fault
+       ``counter_wraps`` is caught by ``logic_bench``.
    * - D11
      - A tap Thevenin budget of 4 kOhm contradicts the 5 kOhm units.
      - minor
@@ -138,14 +146,17 @@ changed plan was then read again against the specification alone (R3 to R7).
        kit cells instantiated and kept: the D of a bit that does not step never moves.
      - ``hold_race``: the counter netlist as transistors, the cmp edge swept in 10 ps steps from 200 ps before
        the hold edge to 200 ps after hold reaches the moving bit's D pin, from each count 0 to 3, at every
-       corner.
+       corner. ``flow_setup`` and ``flow_hold`` (flow/run.sh): the routed counter keeps the and2b, and2, xor2
+       and delay cells as instantiated (the script fails if one is missing) with no negative slack at the slow
+       and fast corners. ``logic_bench`` checks one bit a step and hold in RTL.
    * - R4
      - The out-to-inn capacitance is a gain error before it is INL: the loop holds inn, so Cint looks larger
        by about 2.3 C_oi. 6 fF reads 60 nA linear 3.9 % low.
      - serious
      - C_oi of at most 1 fF, extracted; out is routed over the top of the core, away from inn. The model is
        to take C_oi from the extraction.
-     - ``core:coi`` at every corner; the model's agreement (*pending*, the model is not built yet).
+     - ``core:coi`` at every corner; the model bench reads C_oi, C0 and the pd node from the extracted core
+       at each corner, and ``model_agree`` holds at every corner.
    * - R5
      - If the counter's flip-flops could not be cleared, the bank would start the next line in feedback.
      - fatal if true
@@ -161,6 +172,8 @@ changed plan was then read again against the specification alone (R3 to R7).
      - hold at 2.740 us stops the recovery bench's third and fourth switches, which then fails by D7's rule;
        the overrun bound left out the comparator offset.
      - minor
-     - ``sat`` and ``recovery`` keep hold low. The model is to implement hold, and the reconstruction to
-       accept segment n from tap_n - 20 mV to tap_n+1 + 46 mV.
-     - ``recovery`` at every corner (four switches); model and reconstruction cases (*pending*).
+     - ``sat`` and ``recovery`` keep hold low. The model implements hold (through the counter RTL), and the
+       reconstruction accepts segment n from tap_n - 20 mV to tap_n+1 + 46 mV.
+     - ``recovery`` at every corner (four switches); ``model_agree`` 2 % under and over the corner's t4
+       threshold (the crossing at hold); ``logic_bench`` (hold stops the count); tests/recon.test (each
+       window bound, 0.1 mV inside and outside).

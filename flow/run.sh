@@ -16,6 +16,9 @@ fast=$lib/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 fail() { echo "flow: $*" >&2; exit 1; }
 
+# yosys's abc can hang where TERM is unset or dumb and TMPDIR is long, as under a CI runner
+export TMPDIR=/tmp
+
 for f in "$flow_home/Makefile" "$slow" "$fast" flow/config.mk flow/constraint.sdc; do
     [ -f "$f" ] || fail "missing $f"
 done

@@ -43,86 +43,58 @@ doc/core_layout.png shows it (`make plots`).
 
 ![core layout](doc/core_layout.png)
 
+## Model, reconstruction and logic
+
+- model/channel.sv: a real-number SystemVerilog model of the channel, the charge law written once with every
+  term from block simulations at the corner, around the real counter RTL (Icarus with the kit's functional cell
+  models). benches/model.tcl is its bench (`model`): block simulations give the parameters, Icarus sweeps the
+  model from 50 pA to 2.5 uA in both ranges, the reconstruction maps each record back, and six transistor lines
+  check it (rows `inl` and `model_agree`).
+- recon/recon.tcl: the reconstruction, a Tcl package (`package require recon`): (V_out, seg, range) to
+  photocurrent with the nominal or a corner's parameter set, a window per segment, a saturation flag and an
+  error for anything else. Its tcltest cases are tests/recon.test with inputs in tests/cases/.
+- benches/logic_bench.sv, benches/logic_reset.sv (benches/logic.sh): the counter's self-checking bench around
+  the model and its reset test in Icarus.
+- flow/: the kit's stock OpenROAD flow (sky130hd) on the counter with its instantiated cells kept, measured at
+  the slow and fast corners with a 5 % derate (flow/run.sh, `make flow`; its GDS and DEF stay under build/).
+
 ## Results
 
-Figures from `signoff run signoff/munrangectia.toml` and `signoff run signoff/core.toml`, as .ci/run called them on
-a clean clone of commit 70ded28, read from build/signoff/NAME/spec/values.csv. In every row the integrator core is
-its extracted layout (Magic, capacitance only); the bank, the ladder, the counter and the kit cells around it are
-schematic, which is why signoff marks mixed runs "schematic". The corners are tt (1.80 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+doc/datasheet.md holds the results table at each corner, each row marked with what it is simulated on (model;
+transistors with the core extracted and the bank, the ladder and the counter schematic; the counter's RTL or its
+routed netlist), and the run that made it; doc/results.py writes that table from a whole sign-off run. Its
+curves (doc/vout_curve.png, doc/inl_curve.png, doc/line_1610n.png) come from doc/plots.py.
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| dr_ext: dynamic range, extended (estimate) | >= 88 dB | 93.5 | 97.0 | 90.3 | met, extracted core |
-| dr_ext_stretch | >= 92 dB | 93.5 | 97.0 | 90.3 | stretch, missed at ff_hot |
-| isat_ext: saturation current, extended | >= 2.0 uA | 2.43 | 2.78 | 2.12 | met |
-| ifs_lin: full scale, linear | 80 to 125 nA | 104.1 | 118.4 | 91.3 | met |
-| reset_err: mean -/+ 3 sigma, 30 samples | within +/-8 mV | -3.66 to -1.45 | -2.65 to 0.12 | -5.43 to -3.30 | met |
-| recovery: settling after each switch, 0.25 uA | <= 150 ns | 22.3 | 28.9 | 19.7 | met, extracted core |
-| inl: reconstructed INL (model) | <= 1.5 % | | | | not built (pending) |
-| power: quiescent supply power | <= 0.36 mW | 0.219 | | | met |
-| model_agree (model against transistors) | <= 10 mV | | | | not built (pending) |
-| function_tt: worst error, nominal polyline | <= 2 % FS | 1.89 | | | met |
-| function: wrong segment or output outside it | 0 | 0 | 0 | 0 | met |
-| stability: worst phase margin of three loops | >= 60 deg | 64.8 | 70.9 | 67.3 | met |
-| startup: bias within 2 % after the supply ramp | <= 10 us | 0.27 | 0.98 | 0.015 | met |
-| logic_bench, logic_reset, flow_* | see limits | | | | not built (pending) |
+Rows that are not met stand in signoff/pending with their reasons: `cmp_delay` (the comparator's delay, over
+4 ns at tt and ss_cold on the extracted core, three attempts in doc/attempts/cmp_delay.md) and one crossing
+outside sign-off (phase margin 58.3 degrees at ss, -40 C, 1.62 V with res and cap low, three attempts in
+doc/attempts/crossing_stability.md). Stretch rows missed: dr_ext_stretch and inl_stretch at ff_hot.
 
-Rows of the project's own, behind the plan's review cases:
-
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| coi: out-to-inn capacitance (core configuration) | <= 1 fF | 0.47 | 0.41 | 0.49 | met |
-| hold_race: third codes, cmp edge across hold, from counts 0 to 3 | 0 | 0 | 0 | 0 | met |
-| function_mc: the 1.61 uA line, 10 mismatch samples | 0 misses | 0 | | | met |
-| twoline_repeat: last line against the first, four lines | <= 2 mV | 0.065 | 0.052 | 0.003 | met |
-| twoline_segments: wrong codes in the four lines | 0 | 0 | 0 | 0 | met |
-| cmp_offset_t1..t4: mean -/+ 3 sigma, 30 samples (widest tap) | within +/-20 mV | -14.4 to 10.3 | -15.0 to 15.0 | -14.2 to 8.3 | met |
-| cmp_delay: comparator delay on 12.5 mV/ns | <= 4 ns | 4.29 | 5.69 | 3.47 | missed (pending) |
-| spdt_gap: SPDT break-before-make | >= 0.2 ns | 1.95 | 3.00 | 1.49 | met |
-| rst1_ron: reset switch on-resistance | <= 400 Ohm | 188 | 243 | 161 | met |
-| bank_ron_c: worst R_on C of the bank switches | <= 5 ns | 1.33 | 4.36 | 0.99 | met |
-| bank_unit: MIM unit | 199 to 201 fF | 200.0 | | | met |
-| ladder_t1..t4: taps | +/-5 mV | 0.6005 / 0.8002 / 0.9998 / 1.1995 | 0.6004 / 0.8001 / 0.9999 / 1.1996 | 0.6005 / 0.8002 / 0.9998 / 1.1995 | met |
-
-The noise estimate adds rst2's kT/C on inn (design review D13) in
-`noise.dr_rst2_db`. At ff_hot the noise bench's operating point converges only through ngspice's transient
-fallback, as signoff notes. The core configuration ends SIGNOFF PASS (DRC clean in the kit's KLayout deck and in
-Magic's full rules, LVS matched, coi met, its layout fault caught); the channel configuration ends SIGNOFF OPEN.
-
-Rows that are not met, and parts not built yet, are listed in signoff/pending with their reasons. Besides
-cmp_delay, that list holds one crossing (phase margin 58.3 degrees at ss, -40 C, 1.62 V with res and cap low) and
-one case of the linear range that reads low when the output rails at ff_hot.
-
-## Simulation time
-
-The whole .ci/run took 17 min 55 s of wall clock on 8 cores (the channel's spec check 1063 s of it). Each
-bench's ngspice time at tt, ngspice's own total analysis time from `rusage`, is in doc/bench_times.md (generated
-by doc/bench_times.sh from the same run). The longest at tt are line_mc (594 s over ten samples), hold_race
-(582 s over its four runs), reset (351 s over thirty), line (282 s), twoline (168 s) and noise (164 s). These were
-measured with the machine fully loaded by the run itself.
-
-The reset bench starts its reset phases at 0.1 us after the operating point instead of at 0.9 us, and runs
-0.2 us in place of 1.0 us. On the schematic core with 30 samples at each corner both decks gave the same
-mean -/+ 3 sigma to 0.0001 mV: -0.677 to 0.634 mV at tt, -0.463 to 1.219 mV at ss_cold and -1.466 to 0.069 mV
-at ff_hot. On the extracted core at tt, without mismatch and with the two decks run side by side, both read
--2.5857 mV; the old deck took 49.7 s of ngspice time and the new one 10.1 s.
+Planted faults ([[fault]] entries, each a patch in tests/faults/ that signoff applies to a copy):
+ladder_unit_short (a ladder unit 10 % short, caught by ladder_t1), bank_c2_unit_short (bank capacitor C2 a unit
+short, caught by the model's inl), counter_wraps (the count wraps past 4, caught by logic_bench) and, in the core's
+configuration, core_inn_strap (inn strap on the wrong level, caught by LVS).
 
 ## Set-up on a fresh machine
 
-The project needs the kit (sky130A under `PDK_ROOT`), xschem, ngspice, Yosys with read_slang, OpenROAD, Magic,
-Netgen, KLayout, tclsh with tcllib and the sign-off command `signoff`. The CI script installs the Debian packages
-it needs (tcl, make, python3) and stops with an error when one of the EDA tools is missing.
+The project needs the kit (sky130A under `PDK_ROOT`), xschem, ngspice, Yosys with read_slang, OpenROAD with
+OpenROAD-flow-scripts (under `FLOW_HOME`, default /opt/orfs/flow), Magic, Netgen, KLayout, Icarus Verilog
+(iverilog, vvp), tclsh with tcllib and the sign-off command `signoff`, which the project needs for its checks.
+The CI script installs the Debian packages it needs (tcl, make, python3) and stops with an error when one of the
+EDA tools is missing. `make plots` also needs Python's matplotlib (`python3 -m pip install matplotlib`).
 
     make line     # main job: one line of the channel at tt, printing V_out and seg for each test current
-    make test     # the tests that .ci/run calls: builds the netlists and the layout, then runs tests/all.tcl
+    make test     # the tests that .ci/run calls: builds the netlists, the counter and the layout, then runs
+                  # tests/all.tcl (the reconstruction's tcltest cases and the settling measurement's)
 
 `make layout` draws the core into build/layout/core.gds. `make crossings` runs each block's shortest bench, the
 stability bench and the line bench at the crossings of the specification's ranges (ss at 85 C and 1.62 V; ff at
 -40 C and 1.62 V; ss and ff with the opposite res/cap corner) on the extracted core, outside CI, and writes
 doc/crossings.md. In its last run (8.5 minutes of wall clock) every line bench read the right segments, the OTA
 bench ran at every crossing, and the worst phase margin was 58.3 degrees (listed in signoff/pending).
-`make plots` draws doc/core_layout.png from the GDS with KLayout's Python module.
+`make plots` draws doc/core_layout.png from the GDS with KLayout's Python module and the datasheet's curves
+(`make datasheet-plots`: the model bench at three corners and the line bench at tt, side by side, then
+doc/plots.py). `make flow` runs the counter's OpenROAD flow alone.
 
 ## Sign-off
 
@@ -132,6 +104,7 @@ verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 
 ## Documents
 
+- doc/datasheet.md: the channel's datasheet, with the results table and the curves
 - doc/design_review.rst: the cases that broke the plan, their fixes and the runs that cover them
 - doc/failures.md: design failures met on the way, with cause and fix
 - doc/attempts/: attempts at rows that stay missed
