@@ -333,6 +333,11 @@ set agree [list \
 
 # the fixture, with the project's root for its own include
 set fixture [string map [list {$ROOT} $root] [read_text [file join $root benches fixture.spice]]]
+# the line's phases 0.6 us earlier: the first 0.85 us only hold the operating point, which already has
+# line, rst1, rst2 and rst3 high and the bank precharged; times after rst1 falls are the plan's
+set fixture [string map {850n 250n 850.5n 250.5n 898n 298n 898.5n 298.5n 900n 300n 900.5n 300.5n
+    902n 302n 902.5n 302.5n} $fixture]
+if {![string match "*pwl(0 {vdd} 300n {vdd} 300.5n 0)*" $fixture]} { fail "the fixture's phases did not move" }
 set line_decks {}
 foreach {tag cur rng} $agree {
     lappend line_decks [deck model_line.sp line_$tag [list @FIXTURE@ $fixture \

@@ -31,7 +31,8 @@ vlo_s lo_s 0 0
 .control
 set numdgt=10
 @SAVES@
-tran 0.5n 620n 0 0.5n
+* 1 ns steps at most: at tt every lag and the reset levels read within 0.03 mV of 0.5 ns steps
+tran 0.5n 620n 0 1n
 rusage time
 @MEASURES@
 .endc

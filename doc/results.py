@@ -88,17 +88,21 @@ def values(path):
     table = {}
     with path.open() as handle:
         for line in csv.DictReader(handle):
-            corner = line["where"].split(",")[0].strip()
+            corner = line["where"].replace(",", " ").split()[0]
             table.setdefault((line["row"], corner), []).append(float(line["value"]))
     return table
 
 
-def cell(found):
+def cell(found, row):
+    """One figure; mean -/+ 3 sigma as a range; of several runs (samples, `at`), the worst."""
     if not found:
         return ""
-    if len(found) == 2:
+    if row.get("statistic") == "3sigma":
         return f"{min(found):.4g} to {max(found):.4g}"
-    return f"{found[0]:.4g}"
+    if len(found) == 1:
+        return f"{found[0]:.4g}"
+    worst = max(found) if row.get("max") is not None else min(found)
+    return f"{worst:.4g} (worst of {len(found)})"
 
 
 def main():
@@ -124,7 +128,7 @@ def main():
     rows = specs("signoff/munrangectia.toml") + specs("signoff/core.toml")
     for row in rows:
         name = row["name"]
-        got = [cell(found.get((name, corner))) for corner in CORNERS]
+        got = [cell(found.get((name, corner)), row) for corner in CORNERS]
         if not any(got):
             sys.exit(f"results: no figure for row {name}")
         title = name + (" (stretch)" if row.get("stretch") else "")

@@ -133,3 +133,7 @@ A linear-range line at 2.5 uA was listed as reading 0.0007 V at ff_hot, its inn 
 - That deck then started its counter with line low from the operating point, so the bank was never precharged (q1..q4 of +42 to +126 fC at ss_cold). line is high from the operating point on.
 - The OTA's top, taken over 500 to 600 ns of a 1 uA run, read 1.27 V at ss_cold, where the OTA slews only about 3 mV/ns; it clipped segment 4 and gave an INL of 22 % and an agreement of 114 mV. The current now starts at 30 ns and the top is the whole run's maximum.
 - The lag of segment 4 read -2 ns because the output was still settling from the joining step, and the reset level taken 60 to 100 ns after the loop closed was 0.6 mV off. The step comes later, a zero-current copy's drift is subtracted, and the reset level is taken 260 to 300 ns after the loop closes.
+
+## Coarse time steps in the model bench's transistor lines
+
+With at most 2 ns steps in place of 1 ns, the model bench's transistor line 2 % over the t4 threshold at ff_hot stayed in segment 3 (1.2246 V) where the model and the same line at 1 ns or 0.5 ns steps join C4 (1.2143 V): a difference of 10.5 mV, over the 10 mV agreement. The lines keep 1 ns steps; their phases start 0.6 us earlier instead, which leaves the times after rst1 falls as they were.
