@@ -5,24 +5,7 @@
 # global_connect skips dont-touch instances, so the power grid step releases them first
 # (PRE_PDN_TCL, flow/unkeep.tcl) and this file sets them again after it (POST_PDN_TCL).
 if { ![info exists keep_value] } { set keep_value 1 }
-set kept {
-    sky130_fd_sc_hd__and2b_1 1
-    sky130_fd_sc_hd__and2_1 3
-    sky130_fd_sc_hd__xor2_1 3
-    sky130_fd_sc_hd__dlygate4sd3_1 16
-    sky130_fd_sc_hd__buf_4 8
-    sky130_fd_sc_hd__inv_4 6
-    sky130_fd_sc_hd__inv_12 2
-    sky130_fd_sc_hd__buf_2 4
-    sky130_fd_sc_hd__inv_2 4
-}
-# the instance names that the RTL gives them, as synthesis writes them
-set patterns {
-    enable_gate
-    *step_gate *toggle_gate
-    *pre_hold_a *pre_hold_b *act_hold_a *act_hold_b
-    *pre_drive *pre_b_drive *act_drive *act_b_drive *sel_drive *sel_b_drive
-}
+source [file join [file dirname [info script]] kept.tcl]
 set found {}
 foreach inst [[ord::get_db_block] getInsts] {
     foreach pattern $patterns {

@@ -10,14 +10,8 @@ read_liberty $::env(LIB)
 read_db $::env(RESULTS)/6_final.odb
 set block [ord::get_db_block]
 
-# The kept kit cells (flow/keep.tcl): every one in the final design, with its supplies joined
-set kept {
-    sky130_fd_sc_hd__and2b_1 1 sky130_fd_sc_hd__and2_1 3 sky130_fd_sc_hd__xor2_1 3
-    sky130_fd_sc_hd__dlygate4sd3_1 16 sky130_fd_sc_hd__buf_4 8 sky130_fd_sc_hd__inv_4 6 sky130_fd_sc_hd__inv_12 2
-    sky130_fd_sc_hd__buf_2 4 sky130_fd_sc_hd__inv_2 4
-}
-set patterns {enable_gate *.step_gate *.toggle_gate *.pre_hold_a *.pre_hold_b *.act_hold_a
-    *.act_hold_b *.pre_drive *.pre_b_drive *.act_drive *.act_b_drive *.sel_drive *.sel_b_drive}
+# The kept kit cells (flow/kept.tcl): every one in the final design, with its supplies joined
+source [file join [file dirname [info script]] kept.tcl]
 if { $::env(CHECKS) } {
     set count [dict create]
     set unpowered 0
