@@ -258,43 +258,20 @@ dict set p vmax [figure vmax_v]
 dict set p tint 2e-6
 dict set p thold 1.84e-6
 
-# the law's D_n and bank charge
-proc ctot {p n} {
-    set c [dict get $p c0]
-    for {set k 1} {$k <= $n} {incr k} { set c [expr {$c + [dict get $p c$k]}] }
-    return $c
-}
-proc dn {p n} {
-    set a [expr {[dict get $p coi] / [dict get $p cc0]}]
-    expr {[ctot $p $n] * (1.0 + $a) + $a * ([dict get $p cc0] + [dict get $p cpd])}
-}
-# charge of the bank at zero current, and its part per ampere (rst1's I * R_on on pd)
-proc qbank0 {p n} {
-    set q 0.0
-    for {set k 1} {$k <= $n} {incr k} {
-        set q [expr {$q + [dict get $p c$k] * ([dict get $p t$k] - [dict get $p vout0] + [dict get $p vpd0] - [dict get $p vrefc]) - [dict get $p q$k]}]
-    }
-    return $q
-}
-proc cbank {p n} { expr {[ctot $p $n] - [dict get $p c0]} }
-
 # lag: the ramp's time offset against D_n, less the drift of the copy without current in segments 3
 # and 4; the step's ramp is centred 0.25 ns after 320 ns
 foreach n {0 1 2 3 4} {
     set i [lindex $lag_current $n]
     set drift [expr {$n < 3 ? 0.0 : [figure lag_dv${n}z]}]
-    dict set p tau$n [expr {299.75e-9 - ([figure lag_dv$n] - $drift) * [dn $p $n] / $i}]
+    dict set p tau$n [expr {299.75e-9 - ([figure lag_dv$n] - $drift) * [recon::gain $p $n] / $i}]
 }
 
-# the current that reaches a level v at time t in segment n, by the law
-proc current_at {p n v t} {
-    expr {(($v - [dict get $p vout0]) * [dn $p $n] - [qbank0 $p $n]) / ($t - [dict get $p tau$n] - [dict get $p ron1] * [cbank $p $n])}
-}
-set isat [current_at $p 4 [dict get $p vtop] [dict get $p tint]]
-set ilin [current_at $p 0 [dict get $p vtop] [dict get $p tint]]
+# the currents that reach a level at the read, by the reconstruction's law: full scale of each range
+set isat [recon::law $p 4 [dict get $p vtop]]
+set ilin [recon::law $p 0 [dict get $p vtop]]
 # t4's threshold: the crossing of t4 + vos4 in segment 3 whose trip reaches the counter as hold rises
-set ith [expr {(([dict get $p t4] + [dict get $p vos4] - [dict get $p vout0]) * [dn $p 3] - [qbank0 $p 3]) \
-    / ([dict get $p thold] - [dict get $p td4] - [dict get $p tau3] - [dict get $p ron1] * [cbank $p 3])}]
+set ith [recon::law [dict replace $p tint [expr {[dict get $p thold] - [dict get $p td4]}]] 3 \
+    [expr {[dict get $p t4] + [dict get $p vos4]}]]
 
 set f [open [file join $dir params.txt] w]
 puts $f "# channel model parameters at $env(SIGNOFF_CORNER), from the block simulations of benches/model.tcl"

@@ -98,15 +98,30 @@ proc recon::load {path} {
     return $params
 }
 
-# the charge law solved for the current, with C_1..C_n in feedback:
-# I = [D_n x - sum c_k (t_k - vout0 + vpd0 - vrefc) - q_k] / (tint - tau_n - ron1 sum c_k)
-proc recon::law {params segment vout} {
-    foreach name {c0 cc0 cpd coi vout0 vpd0 vrefc ron1 tint} {
+# D_n, the charge per volt of output with C_1..C_n in feedback: the loop holds inn, so pd moves
+# by -coi/cc0 of the output's swing
+proc recon::gain {params segment} {
+    foreach name {c0 cc0 cpd coi} {
         set $name [value $params $name]
     }
     if {$cc0 <= 0} {
         throw {RECON PARAM} "cc0 $cc0 F is not positive"
     }
+    set bank 0.0
+    for {set k 1} {$k <= $segment} {incr k} {
+        set bank [expr {$bank + [value $params c$k]}]
+    }
+    set a [expr {double($coi) / $cc0}]
+    expr {($c0 + $bank) * (1 + $a) + $a * ($cc0 + $cpd)}
+}
+
+# the charge law solved for the current, with C_1..C_n in feedback:
+# I = [D_n x - sum c_k (t_k - vout0 + vpd0 - vrefc) - q_k] / (tint - tau_n - ron1 sum c_k)
+proc recon::law {params segment vout} {
+    foreach name {vout0 vpd0 vrefc ron1 tint} {
+        set $name [value $params $name]
+    }
+    set gain [gain $params $segment]
 
     set bank 0.0
     set precharge 0.0
@@ -117,9 +132,6 @@ proc recon::law {params segment vout} {
         set precharge [expr {$precharge + $ck * ($tap - $vout0 + $vpd0 - $vrefc) - [value $params q$k]}]
     }
 
-    # the loop holds inn, so pd moves by -coi/cc0 of the output's swing
-    set a [expr {double($coi) / $cc0}]
-    set gain [expr {($c0 + $bank) * (1 + $a) + $a * ($cc0 + $cpd)}]
     set time [expr {$tint - [value $params tau$segment] - $ron1 * $bank}]
     if {$gain <= 0 || $time <= 0} {
         throw {RECON PARAM} "segment $segment has no law: D_n $gain F, effective time $time s"
