@@ -100,8 +100,18 @@ vactb4 gactb4 0 pulse({vdd} 0 102n 0.5n 0.5n 196n 2u)
 ractb4 gactb4 actb4 200
 x9 vdd9 0 vrefc out9 out9 vrefc tap1 tap2 tap3 tap4 pre1 pre2 pre3 pre4 preb1 preb2 preb3 preb4 act1 act2 act3 act4 actb1 actb2 actb3 actb4 bank
 
+* 20 ps steps while the gates move; the corners of these sources are breakpoints, so the step
+* grows between the edges
+vfine_a fine_a 0 pulse(0 1 99.8n 20p 20p 20p 80p 60)
+rfine_a fine_a 0 1meg
+vfine_b fine_b 0 pulse(0 1 298.3n 20p 20p 20p 80p 60)
+rfine_b fine_b 0 1meg
+vfine_c fine_c 0 pulse(0 1 499.8n 20p 20p 20p 80p 60)
+rfine_c fine_c 0 1meg
+
 .control
 set num_threads=1
+save i(vpd1) i(vpd2)
 ac lin 1 1meg 1meg
 let cu = abs(imag(i(vpd1))) / (2 * pi * 1meg)
 let ct = abs(imag(i(vpd2))) / (2 * pi * 1meg)
@@ -113,6 +123,8 @@ echo "ctot_pf = $&ctot_pf"
 echo "ctot_units = $&cratio"
 
 * out and tap sides over 0.4..1.45 V; pd and vrefc sides pass vref
+save v(vt) v(vrefc) v(out_r1) v(out_r2) v(out_r3) v(out_r4) v(pd_r1) v(pd_r2) v(pd_r3) v(pd_r4)
+save v(x3.bot1) v(x3.top1) v(x4.bot2) v(x4.top2) v(x5.bot3) v(x5.top3) v(x6.bot4) v(x6.top4)
 dc vt 0.4 1.45 0.01
 let ro = (v(out_r1) - v(x3.bot1)) / 1u
 let rt = (v(x3.bot1) - v(vt)) / 1u
@@ -184,7 +196,8 @@ echo "ron_ohm = $&ron_ohm"
 echo "ron_c_ns = $&ron_c_ns"
 
 save v(vdd) i(vpd7) i(vpd8) i(vdd9) i(vpre1) i(vpre2) i(vpre3) i(vpre4) i(vpreb1) i(vpreb2) i(vpreb3) i(vpreb4) i(vact1) i(vact2) i(vact3) i(vact4) i(vactb1) i(vactb2) i(vactb3) i(vactb4)
-tran 20p 600n 0 20p
+* 0.5 ns at most: the charges are integrated over the decays after each edge
+tran 20p 560n 0 0.5n
 meas tran vddv find v(vdd) at=50n
 meas tran q7 integ i(vpd7) from=495n to=560n
 meas tran q8 integ i(vpd8) from=495n to=560n

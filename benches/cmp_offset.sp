@@ -23,7 +23,8 @@ rinn0 inn0 inn 9k
 .control
 save v(inp) v(inn) v(outp)
 let half = @vh[dc] / 2
-tran 1n 4800n
+* the ramps are slow and the trip is resolved by the error control, so the step may grow
+tran 1n 4800n 0 10n
 rusage time
 compose starts values 0 1201n 2401n 3601n
 compose ends values 1200n 2400n 3600n 4800n

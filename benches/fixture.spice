@@ -2,14 +2,17 @@
 
 .include $ROOT/benches/supplies.spice
 
-* line phases: line 0.850 us, rst2 0.898 us, rst1 0.900 us, rst3 0.902 us
-vline_s line_s 0 pwl(0 {vdd} 850n {vdd} 850.5n 0)
+* line phases 0.6 us earlier than a line's (line 0.250 us, rst2 0.298 us, rst1 0.300 us, rst3 0.302 us,
+* read 2.300 us): the operating point already holds line, rst1, rst2 and rst3 high and the bank
+* precharged, which is all that a line's first 0.85 us does; times after rst1 falls are a line's
+.param t_line=250n t_rst2=298n t_rst1=300n t_rst3=302n t_read=2300n
+vline_s line_s 0 pwl(0 {vdd} {t_line} {vdd} {t_line + 0.5n} 0)
 rline   line_s  line 200
-vrst2_s rst2_s  0 pwl(0 {vdd} 898n {vdd} 898.5n 0)
+vrst2_s rst2_s  0 pwl(0 {vdd} {t_rst2} {vdd} {t_rst2 + 0.5n} 0)
 rrst2   rst2_s  rst2 200
-vrst1_s rst1_s  0 pwl(0 {vdd} 900n {vdd} 900.5n 0)
+vrst1_s rst1_s  0 pwl(0 {vdd} {t_rst1} {vdd} {t_rst1 + 0.5n} 0)
 rrst1   rst1_s  rst1 200
-vrst3_s rst3_s  0 pwl(0 {vdd} 902n {vdd} 902.5n 0)
+vrst3_s rst3_s  0 pwl(0 {vdd} {t_rst3} {vdd} {t_rst3 + 0.5n} 0)
 rrst3   rst3_s  rst3 200
 * hold: no switch after hold_rise (the deck sets it; past the run where a bench keeps hold low)
 vhold_s hold_s  0 pwl(0 0 {hold_rise} 0 {hold_rise + 0.5n} {vdd})

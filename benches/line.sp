@@ -1,7 +1,9 @@
 line: whole channel, one line at each test current
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
-.param hold_rise=2740n
+.param hold_rise=2140n
+* klu: about a fifth less ngspice time than the default solver here, the same output to a few uV
+.options klu
 
 .control
 save v(out) v(seg0) v(seg1) v(seg2)
@@ -34,7 +36,7 @@ foreach tag 10n 50n 170n 530n 1610n 60n_linear
     alter vrange_s dc = 0
   end
   * 1 ns steps at most: each test current at tt reads within 0.1 mV of 0.5 ns steps
-  tran 0.5n 2.9u 0 1n
+  tran 0.5n 2.3u 0 1n
   * the datasheet's line curve: the 1.61 uA line's output and code, into the run folder
   if inow gt 1.6e-6
     wrdata line_1610n.txt v(out) v(seg0) v(seg1) v(seg2)

@@ -1,154 +1,26 @@
-# model: the channel's real-number model with its parameters from block simulations at the corner,
-# swept in Icarus, reconstructed by the charge law, and set against transistor runs of the channel.
-#
-#   1. block simulations give every parameter of the law: ladder taps, vtop and vrefc (op); the bank's
-#      capacitances per segment and its load on pd (.ac); the charge each capacitor brings to pd as
-#      the counter joins it, on the ladder (transient); rst1's on-resistance (op); the core's
-#      out-inn, pd-inn and pd-out couplings (.ac); the reset level of out and pd, the read lag of each
-#      segment and the ota's top (transient, core, bank and ladder with the counter's outputs held by
-#      sources); the comparator's trip and delay at each tap (transient).
-#      They are written to $SIGNOFF_DIR/params.txt.
-#   2. Icarus sweeps the model (model/channel.sv around rtl/seg_counter.sv) from 50 pA to 2.5 uA,
-#      log-spaced, in both ranges, one line each in the plan's line timing.
-#   3. The reconstruction (recon/recon.tcl) maps each record back with the nominal polyline; the
-#      extended range's INL over 0 to 0.95 I_sat, end-point fit, in % of the extended full scale.
-#   4. Six transistor lines of the whole channel (benches/fixture.spice) against the model at the
-#      same currents: worst end-of-integration difference.
-#   5. ngspice's own analysis time, summed over the decks.
-#
-# Run by signoff in $SIGNOFF_DIR with SIGNOFF_CORNER, _PROCESS, _VDD, _TEMP set. Exits non-zero when
-# a simulation, a measure or a step fails.
+# The channel's real-number model at the corner: block simulations give every parameter of its law
+# (params.txt), Icarus sweeps the model over both ranges, the reconstruction gives the extended range's
+# INL, and six transistor lines of the whole channel check the model's output at the read. The decks
+# run one at a time; ngspice_s is the sum of their analysis times. Exits non-zero when a simulation, a
+# measure or a step fails.
 
 package require Tcl 8.6
 
 set root [pwd]
+set bench model
+source [file join $root benches decks.tcl]
 lappend auto_path [file join $root recon]
-
-proc fail {message} {
-    puts "model: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} { fail "$name is not set" }
-}
-set dir $env(SIGNOFF_DIR)
-foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
-    if {![file readable $path]} { fail "cannot read $path" }
-}
-foreach tool {ngspice iverilog vvp} {
+foreach tool {iverilog vvp} {
     if {[auto_execok $tool] eq ""} { fail "$tool is not installed" }
 }
 if {[catch {package require recon} message]} { fail "no reconstruction: $message" }
 
-# ---------------------------------------------------------------- decks and runs
-
-proc read_text {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc write_text {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
-# a deck from its template: the corner's header and netlist, the project's root
-proc deck {template name {more {}}} {
-    global root dir env
-    set text [read_text [file join $root benches $template]]
-    set map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ROOT@ $root]
-    set text [string map [concat $more $map] $text]
-    set path [file join $dir $name.sp]
-    write_text $path $text
-    return $path
-}
-
-# ngspice start-up for every deck: one thread, the kit's HSPICE-compatible behaviour
-write_text [file join $dir .spiceinit] \
-    "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-
-set ngspice_s 0.0
-
-# run decks, at most three at once; each log must hold its analysis time and no error
-proc run_decks {decks} {
-    global dir running status
-    set queue $decks
-    array unset status
-    set running 0
-    set failed {}
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < 3 && [llength $queue] > 0} {
-            set deck [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set log [open [file rootname $deck].log w]
-            set pipe [open |[list ngspice -b $deck 2>@1] r]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list deck_done $pipe $log $deck]
-            incr running
-        }
-        vwait running
-    }
-    foreach deck $decks {
-        if {$status($deck) ne "ok"} { lappend failed "[file tail $deck]: $status($deck)" }
-    }
-    foreach deck $decks { check_log [file rootname $deck].log }
-    if {$failed ne {}} { fail "ngspice failed: [join $failed {; }]" }
-}
-
-proc deck_done {pipe log deck} {
-    global running status
-    puts -nonewline $log [read $pipe]
-    if {![eof $pipe]} return
-    close $log
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe} message]} {
-        set status($deck) "exit: $message"
-    } else {
-        set status($deck) ok
-    }
-    incr running -1
-}
-
-# figures a log printed as `name = number`, its analysis time, and no error or failed measure
-proc check_log {log} {
-    global ngspice_s figures
-    set text [read_text $log]
-    foreach line [split $text "\n"] {
-        # a failed gmin step is a warning while a later one converges; a failed source step means
-        # the operating point failed, which ngspice would otherwise turn into a transient one
-        if {[regexp {^Warning: (Dynamic |True )?gmin stepping failed} $line]} continue
-        if {[regexp -nocase {^\s*(error|.*\merror:)} $line] || [regexp -nocase {\mfailed\M} $line]} {
-            fail "[file tail $log]: $line"
-        }
-    }
-    set times [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text]
-    if {[llength $times] == 0} { fail "[file tail $log]: no analysis time" }
-    # the last report holds the run's whole time
-    set ngspice_s [expr {$ngspice_s + [lindex $times end]}]
-    foreach {all name value} [regexp -all -line -inline {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$} $text] {
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-            fail "[file tail $log]: $name = $value is not a number"
-        }
-        set figures($name) $value
-    }
-}
-
-proc figure {name} {
-    global figures
-    if {![info exists figures($name)]} { fail "no figure $name" }
-    return $figures($name)
-}
-
-# ---------------------------------------------------------------- 1. block simulations
-
+# block simulations
 # test current of each segment's lag run: mid-segment currents of the line bench
 set lag_current {50e-9 170e-9 530e-9 1.61e-6 2.4e-6}
 set lag_top_current 2e-6
 
+# writes the lag deck: one channel_analog a segment, each reset, joined and stepped to its current
 proc lag_deck {} {
     global lag_current lag_top_current
     set inst {}
@@ -187,9 +59,9 @@ proc lag_deck {} {
         set tap [expr {min($seg + 1, 4)}]
         for {set k 1} {$k <= 4} {incr k} { lappend ctl [expr {$k == $tap ? "hi_s" : "lo_s"}] }
         for {set k 1} {$k <= 4} {incr k} { lappend ctl [expr {$k == $tap ? "lo_s" : "hi_s"}] }
-        # the top copy's current starts at 30 ns, since the ota slews at ~3 mV/ns at ss_cold
-        set start [expr {$n eq "top" ? "30n" : "320n"}]
-        set rise [expr {$n eq "top" ? "30.5n" : "320.5n"}]
+        # the top copy's current starts at 15 ns, since the ota slews at ~3 mV/ns at ss_cold
+        set start [expr {$n eq "top" ? "15n" : "305n"}]
+        set rise [expr {$n eq "top" ? "15.5n" : "305.5n"}]
         append inst "ipd_$n pd_$n 0 pwl(0 0 $start 0 $rise $cur)\ncpd_$n pd_$n 0 0.5p\ncload_$n out_$n 0 1p\n"
         append inst "xclk_$n cmpo_$n 0 0 0 vdd vdd q_$n sky130_fd_sc_hd__dfxtp_1\n"
         append inst "xch_$n vdd 0 vref_$n vrefc_$n vtop_$n pd_$n inn_$n out_$n out_$n cmpo_$n rst1_$n rst2_$n rst3_$n\n"
@@ -198,13 +70,13 @@ proc lag_deck {} {
         if {$n eq "0"} {
             # the reset level: segment 0 at zero current, 260 to 300 ns after the loop closed
             lappend saves v(pd_0)
-            append meas "meas tran vout0 avg v(out_0) from=280n to=320n\necho \"vout0_v = \$&vout0\"\n"
-            append meas "meas tran vpd0 avg v(pd_0) from=280n to=320n\necho \"vpd0_v = \$&vpd0\"\n"
+            append meas "meas tran vout0 avg v(out_0) from=265n to=305n\necho \"vout0_v = \$&vout0\"\n"
+            append meas "meas tran vpd0 avg v(pd_0) from=265n to=305n\necho \"vpd0_v = \$&vpd0\"\n"
         }
         if {$n eq "top"} {
-            append meas "meas tran vmax_top max v(out_$n) from=30n to=620n\necho \"vmax_v = \$&vmax_top\"\n"
+            append meas "meas tran vmax_top max v(out_$n) from=15n to=605n\necho \"vmax_v = \$&vmax_top\"\n"
         } else {
-            append meas "meas tran va_$n find v(out_$n) at=320n\nmeas tran vb_$n find v(out_$n) at=620n\n"
+            append meas "meas tran va_$n find v(out_$n) at=305n\nmeas tran vb_$n find v(out_$n) at=605n\n"
             append meas "let dv_$n = vb_$n - va_$n\necho \"lag_dv$n = \$&dv_$n\"\n"
         }
     }
@@ -259,7 +131,7 @@ dict set p tint 2e-6
 dict set p thold 1.84e-6
 
 # lag: the ramp's time offset against D_n, less the drift of the copy without current in segments 3
-# and 4; the step's ramp is centred 0.25 ns after 320 ns
+# and 4; the step's ramp is centred 0.25 ns after 305 ns, 299.75 ns after rst1 falls
 foreach n {0 1 2 3 4} {
     set i [lindex $lag_current $n]
     set drift [expr {$n < 3 ? 0.0 : [figure lag_dv${n}z]}]
@@ -278,7 +150,6 @@ puts $f "# channel model parameters at $env(SIGNOFF_CORNER), from the block simu
 foreach name $recon::names { puts $f [format "%-6s %.9g" $name [dict get $p $name]] }
 close $f
 
-proc show {name value {fmt %.6g}} { puts "$name = [format $fmt $value]" }
 foreach k {1 2 3 4} { show t${k}_v [dict get $p t$k] }
 show vtop_v [dict get $p vtop]
 show vrefc_v [dict get $p vrefc]
@@ -298,8 +169,7 @@ show isat_ua [expr {$isat * 1e6}]
 show ifs_lin_na [expr {$ilin * 1e9}]
 show ith4_ua [expr {$ith * 1e6}]
 
-# ---------------------------------------------------------------- 4 (started first). transistor lines
-
+# transistor lines, written here and run after the sweep
 set agree [list \
     i50n      50e-9          1 \
     i530n     530e-9         1 \
@@ -308,21 +178,13 @@ set agree [list \
     top       [expr {0.95 * $isat}] 1 \
     lin60n    60e-9          0]
 
-# the fixture, with the project's root for its own include
-set fixture [string map [list {$ROOT} $root] [read_text [file join $root benches fixture.spice]]]
-# the line's phases 0.6 us earlier: the first 0.85 us only hold the operating point, which already has
-# line, rst1, rst2 and rst3 high and the bank precharged; times after rst1 falls are the plan's
-set fixture [string map {850n 250n 850.5n 250.5n 898n 298n 898.5n 298.5n 900n 300n 900.5n 300.5n
-    902n 302n 902.5n 302.5n} $fixture]
-if {![string match "*pwl(0 {vdd} 300n {vdd} 300.5n 0)*" $fixture]} { fail "the fixture's phases did not move" }
 set line_decks {}
 foreach {tag cur rng} $agree {
-    lappend line_decks [deck model_line.sp line_$tag [list @FIXTURE@ $fixture \
+    lappend line_decks [deck model_line.sp line_$tag [list @FIXTURE@ [fixture] \
         @CURRENT@ [format %.9g $cur] @RANGE@ $rng @TAG@ $tag]]
 }
 
-# ---------------------------------------------------------------- 2. Icarus sweep
-
+# Icarus sweep
 set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
 set vvp [file join $dir model_sweep.vvp]
 if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $vvp \
@@ -361,8 +223,7 @@ if {[llength $model] != [llength $lines] / 2} {
     fail "the sweep wrote [llength $model] records for [expr {[llength $lines] / 2}] lines"
 }
 
-# ---------------------------------------------------------------- 3. reconstruction and INL
-
+# reconstruction and INL
 set nominal [recon::nominal]
 set fs_ext [expr {0.04e-12 * (1 + 3 + 9 + 27 + 81) / 2e-6}]
 set fs_lin [expr {0.2e-12 * 1.0 / 2e-6}]
@@ -403,8 +264,7 @@ show inl_pct $inl_pct
 show inl_lin_pct $inl_lin_pct
 show sweep_saturated $saturated %d
 
-# ---------------------------------------------------------------- 4. agreement with the transistors
-
+# agreement with the transistors
 run_decks $line_decks
 
 set worst 0.0

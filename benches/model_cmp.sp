@@ -14,10 +14,10 @@ cint pd cr 0.2p
 cdr drive 0 1p
 rfb drive ainn 1k
 
-* 0.05 mV/ns from tap - 30 mV to tap + 30 mV for each tap; ref through the ladder's thevenin
-vinp inp0 0 pwl(0 0.57 1200n 0.63 1201n 0.77 2400n 0.83 2401n 0.97 3600n 1.03 3601n 1.17 4800n 1.23)
+* 0.05 mV/ns from tap - 10 mV to tap + 10 mV for each tap; ref through the ladder's thevenin
+vinp inp0 0 pwl(0 0.59 400n 0.61 401n 0.79 800n 0.81 801n 0.99 1200n 1.01 1201n 1.19 1600n 1.21)
 rinp inp0 inp 100
-vinn inn0 0 pwl(0 0.6 1200.5n 0.6 1201n 0.8 2400.5n 0.8 2401n 1.0 3600.5n 1.0 3601n 1.2)
+vinn inn0 0 pwl(0 0.6 400.5n 0.6 401n 0.8 800.5n 0.8 801n 1.0 1200.5n 1.0 1201n 1.2)
 rinn0 inn0 inn 9k
 * one flip-flop clock input and wire on outp, as in the channel
 xff outp 0 vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
@@ -27,10 +27,10 @@ cw outp 0 5f
 set numdgt=10
 save v(inp) v(inn) v(outp)
 let half = @vh[dc] / 2
-tran 1n 4800n
+tran 1n 1600n
 rusage time
-compose starts values 0 1201n 2401n 3601n
-compose ends values 1200n 2400n 3600n 4800n
+compose starts values 0 401n 801n 1201n
+compose ends values 400n 800n 1200n 1600n
 foreach k 1 2 3 4
   let from = starts[$k - 1]
   let to = ends[$k - 1]

@@ -10,7 +10,7 @@ model_inj: charge that each bank capacitor delivers to pd as it joins, the count
 * already carries does not flow: the pd source's current, integrated, is the rest
 vpd pd 0 @VREFC@
 * out steps to the next tap between the joins, outside the integration windows
-vo out 0 pwl(0 @T1@ 95n @T1@ 115n @T2@ 175n @T2@ 195n @T3@ 255n @T3@ 275n @T4@)
+vo out 0 pwl(0 @T1@ 80n @T1@ 100n @T2@ 160n @T2@ 180n @T3@ 240n @T3@ 260n @T4@)
 xbank vdd 0 pd out out vrefc t1 t2 t3 t4 pre1 pre2 pre3 pre4 pre_b1 pre_b2 pre_b3 pre_b4
 + act1 act2 act3 act4 act_b1 act_b2 act_b3 act_b4 bank
 xlad vdd 0 vrefc vtop t1 t2 t3 t4 ref sel1 sel2 sel3 sel4 sel_b1 sel_b2 sel_b3 sel_b4 ladder
@@ -18,10 +18,10 @@ xlad vdd 0 vrefc vtop t1 t2 t3 t4 ref sel1 sel2 sel3 sel4 sel_b1 sel_b2 sel_b3 s
 cref ref 0 30f
 
 * the counter: cleared by line from the operating point on (so the bank starts precharged), then
-* four cmp edges at 60, 140, 220 and 300 ns
-vline_s line_s 0 pwl(0 {vdd} 20n {vdd} 20.5n 0)
+* four cmp edges at 45, 125, 205 and 285 ns
+vline_s line_s 0 pwl(0 {vdd} 5n {vdd} 5.5n 0)
 rline line_s line 200
-vcmp_s cmp_s 0 pulse(0 {vdd} 60n 0.5n 0.5n 20n 80n)
+vcmp_s cmp_s 0 pulse(0 {vdd} 45n 0.5n 0.5n 20n 80n)
 rcmp cmp_s cmp 200
 xcount act1 act2 act3 act4 act_b1 act_b2 act_b3 act_b4 cmp lo line
 + pre1 pre2 pre3 pre4 pre_b1 pre_b2 pre_b3 pre_b4 hi seg0 seg1 seg2
@@ -31,20 +31,20 @@ xcount act1 act2 act3 act4 act_b1 act_b2 act_b3 act_b4 cmp lo line
 set numdgt=10
 save i(vpd) v(act1) v(act2) v(act3) v(act4)
 * 100 ps steps resolve the 1 to 2 ns charge pulses (20 ps gave the same charges within 0.1 fC)
-tran 100p 335n 0 100p
+tran 100p 320n 0 100p
 rusage time
 * charge into pd, positive into pd: what the switches put on pd flows on into the source's
 * positive node
 let ipd = i(vpd)
-meas tran q1 integ ipd from=55n to=90n
-meas tran q2 integ ipd from=135n to=170n
-meas tran q3 integ ipd from=215n to=250n
-meas tran q4 integ ipd from=295n to=330n
+meas tran q1 integ ipd from=40n to=75n
+meas tran q2 integ ipd from=120n to=155n
+meas tran q3 integ ipd from=200n to=235n
+meas tran q4 integ ipd from=280n to=315n
 * each capacitor must have joined: act_k high by the window's end
-meas tran a1 find v(act1) at=90n
-meas tran a2 find v(act2) at=170n
-meas tran a3 find v(act3) at=250n
-meas tran a4 find v(act4) at=330n
+meas tran a1 find v(act1) at=75n
+meas tran a2 find v(act2) at=155n
+meas tran a3 find v(act3) at=235n
+meas tran a4 find v(act4) at=315n
 let q1_fc = q1 * 1e15
 let q2_fc = q2 * 1e15
 let q3_fc = q3 * 1e15

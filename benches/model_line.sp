@@ -4,6 +4,8 @@ model_line: whole channel, one line at one agreement current: output and segment
 .include @ROOT@/spice/channel.spice
 @FIXTURE@
 .param hold_rise=2140n
+* klu: about a fifth less ngspice time than the default solver here, the same output to a few uV
+.options klu
 
 .control
 set numdgt=10
@@ -16,8 +18,8 @@ if @RANGE@ gt 0.5
 else
   alter vrange_s dc = 0
 end
-* the phases start 0.6 us earlier than the plan's (benches/model.tcl): rst1 falls at 0.300 us, hold
-* rises at 2.140 us, the read is at 2.300 us. 1 ns steps at most: at tt the 530 nA line read 0.01 mV off
+* the fixture's phases: rst1 falls at 0.300 us, hold rises at 2.140 us, the read is at 2.300 us.
+* 1 ns steps at most: at tt the 530 nA line read 0.01 mV off
 * 0.5 ns steps, and at ff_hot the line just over the t4 threshold the same to 0.01 mV; with 2 ns steps that
 * line missed its last switch
 tran 0.5n 2.3u 0 1n

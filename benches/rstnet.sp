@@ -57,6 +57,15 @@ x4 vdd 0 vref4 vref4 inn4 cr4 0 0 rst3d drv4 out4 t cmp4 core
 cdr4 drv4 0 1p
 rinn4 inn4 vref4 1g
 
+* 20 ps steps while a gate moves, over each switch edge and the spdt's break-before-make; the
+* corners of these sources are breakpoints, so the step grows between the edges
+vfine_a fine_a 0 pulse(0 1 99.8n 20p 20p 20p 80p 80)
+rfine_a fine_a 0 1meg
+vfine_b fine_b 0 pulse(0 1 200.3n 20p 20p 20p 80p 80)
+rfine_b fine_b 0 1meg
+vfine_c fine_c 0 pulse(0 1 299.8n 20p 20p 20p 80p 80)
+rfine_c fine_c 0 1meg
+
 .control
 set num_threads=1
 save v(pd1) v(out1) v(cr1) v(cr2) v(inn2) v(out2) v(vref)
@@ -75,7 +84,7 @@ echo "ron_spdt_vref_ohm = $&ron_sv"
 echo "ron_rst2_ohm = $&ron_r2"
 
 save v(inn3) v(pd3) i(vr4) i(vo4)
-tran 20p 600n 0 20p
+tran 20p 450n 0 5n
 meas tran inn_a find v(inn3) at=99n
 meas tran inn_b find v(inn3) at=150n
 meas tran inn_c find v(inn3) at=199n

@@ -101,7 +101,8 @@ Plan review
    * - D13
      - rst2's kT/C on inn reaches the output gained about 5 and is outside the specification's estimate.
      - minor
-     - ``noise.dr_db`` follows the specification's estimate; ``noise.dr_rst2_db`` adds the rst2 term.
+     - ``noise.dr_db`` follows the specification's estimate; ``noise.dr_single_db`` adds the sample that
+       rst2 stores on inn (S1).
      - ``noise`` bench prints both.
 
 Review of the changed plan
@@ -177,3 +178,101 @@ changed plan was then read again against the specification alone (R3 to R7).
      - ``recovery`` at every corner (four switches); ``model_agree`` 2 % under and over the corner's t4
        threshold (the crossing at hold); ``logic_bench`` (hold stops the count); tests/recon.test (each
        window bound, 0.1 mV inside and outside).
+
+Review of the second-release plan
+---------------------------------
+
+The first release was measured whole at every corner on the extracted core. One reading of the plan against
+the built design found S1 to S4, and S5 is the cost of its own CI run. A second reading, of the changed plan
+against the specification alone, found S6 to S10. S2, S3 and S6 to S8 come with the circuit changes of the
+next releases and are not built yet; their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The noise estimate leaves out the sample that rst2 stores on inn when it opens. At ff_hot the reset
+       loop leaves 319 uV rms on inn, which reaches out through C_x / Cint = 4.59 as 256 aC against 98 aC of
+       read noise and 66 aC of kT C_pd. Read once, the channel reaches 83.4 dB there. The bench also took
+       Cint as 200 fF at every corner, 174.7 fF at ff_hot.
+     - serious
+     - The noise bench measures Cint at its corner and prints dr_single and dr_cds beside the
+       specification's estimate, with their terms. dr_single, at least 88 dB at every corner, is a row of
+       the project's own. The circuit changes that cut the reset sample and the read noise are not built
+       yet, so the row stands in signoff/pending with its figures.
+     - ``noise`` (benches/noise.tcl) at every corner: ``dr_ext`` and ``dr_single`` (pending), dr_cds and
+       the terms printed beside them; the bench fails when an operating point of its noise deck needs
+       a fallback.
+   * - S2
+     - The bank's pd-side and tap-side precharge switches open on one phase, so the tap-side switch's
+       charge lands on the plate that joins pd: C4 joins carrying -86 fC at ff_hot, a 2 % step at t4.
+     - serious
+     - Precharge in two phases (pd side first, tap side two delay cells later, then act). Not built yet.
+     - Not built yet. The model bench prints q1 to q4 at every corner (-72.31, -57.31 and -86.02 fC for C4
+       in the first release).
+   * - S3
+     - rst2's main gate is driven by the pin and its dummy by a local inverter, so the charge on inn
+       follows the bench's edge rate.
+     - serious
+     - rst2 from a local inverter chain, with a reset case at 2 ns pin edges. Not built yet.
+     - Not built yet.
+   * - S4
+     - The reset bench averaged the output 58 to 98 ns after the loop closed while the read lag tau_0 is
+       43 ns, so the settled level was 0.6 to 0.84 mV more negative than the figure.
+     - minor
+     - The reset bench reads at least five tau_0 after the loop closes at every corner; the power bench's
+       dark line prints the dark output at the read instant.
+     - ``reset_err`` at every corner (30 samples, averaged 280 to 320 ns after the loop closes);
+       ``dark_out`` at every corner (the power bench's dark line).
+   * - S5
+     - A clean-clone .ci/run took 9,101 s of CPU alone on 8 cores and 85 minutes held to two cores, against
+       CI's 120 minutes, before the second release adds benches.
+     - serious
+     - At most 5,400 s of CPU for a whole .ci/run, with no row, corner, sample or fault dropped: each
+       command bench runs its decks one at a time, each transient lasts as long as its figure needs, with
+       its phases as early as the operating point allows, and saves only what it reads.
+     - .ci/run prints its own CPU time (user plus system, children included) before the pending list;
+       doc/bench_times.md gives each bench's and each fault's ngspice time at every corner from the last
+       whole run.
+   * - S6
+     - A tapered rst2 gate long enough for the loop to suppress its noise still conducts when rst1 opens,
+       so pd falls by 1.16 mV per ns of overlap at 1.61 uA.
+     - serious
+     - A tapered rst2 moves its pin edge earlier by the taper and a margin, with a rstnet row for the gap.
+       Not built yet.
+     - Not built yet.
+   * - S7
+     - More load on out during the reset cannot cut the stored noise of a Miller OTA at unity gain without
+       losing phase margin.
+     - serious
+     - Extra Miller capacitance switched in for the reset's last part, that state in the stability bench.
+       Not built yet.
+     - Not built yet.
+   * - S8
+     - One delay cell between the precharge phases gives 0.45 ns at ff_hot, the pre_v dummy fills through
+       the still-on main switch, and the act switch takes -12 to -17 fC from pd as it closes.
+     - minor
+     - Two delay cells between the phases, the dummies placed after their main switch's driver. Not built
+       yet.
+     - Not built yet.
+   * - S9
+     - A bank fault aimed at a bank-bench ratio row would leave no circuit fault that moves a figure of the
+       model.
+     - serious
+     - bank_c2_unit_short keeps failing inl. Splitting the model bench to make its rerun cheap was weighed
+       on the measured times and not taken.
+     - The fault in CI at every corner (signoff/munrangectia.toml).
+   * - S10
+     - Judging a time step by halving it accepts wrong steps: the reset error read -2.7 mV at both 2 ns and
+       1 ns where the converged value is 0.0 mV.
+     - serious
+     - Every changed step limit is judged once, outside CI, against a converged reference at every corner;
+       counts and times by the node voltages behind them.
+     - doc/bench_times.md: the reference and CI's steps side by side for reset, power, rstnet,
+       cmp_offset, cmp, bank and hold_race's D-path run, at every corner.

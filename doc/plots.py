@@ -131,11 +131,12 @@ def main():
     fig2.savefig(doc / "inl_curve.png")
 
     data = need((runs if whole else runs / "line") / "spec" / "line" / "tt" / "line_1610n.txt")
+    # the bench runs a line's phases 0.6 us early; the plot shows them at the line's own times
     t, vo, code = [], [], []
     for line in data.read_text().splitlines():
         col = [float(x) for x in line.split()]
         half = 0.9
-        t.append(col[0] * 1e6)
+        t.append(col[0] * 1e6 + 0.6)
         vo.append(col[1])
         code.append(int(col[3] > half) + 2 * int(col[5] > half) + 4 * int(col[7] > half))
     segment = {0: 0, 1: 1, 3: 2, 2: 3, 6: 4}

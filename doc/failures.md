@@ -137,3 +137,23 @@ A linear-range line at 2.5 uA was listed as reading 0.0007 V at ff_hot, its inn 
 ## Coarse time steps in the model bench's transistor lines
 
 With at most 2 ns steps in place of 1 ns, the model bench's transistor line 2 % over the t4 threshold at ff_hot stayed in segment 3 (1.2246 V) where the model and the same line at 1 ns or 0.5 ns steps join C4 (1.2143 V): a difference of 10.5 mV, over the 10 mV agreement. The lines keep 1 ns steps; their phases start 0.6 us earlier instead, which leaves the times after rst1 falls as they were.
+
+## Bench steps that were not converged
+
+Three benches that simulate switch charge ran at 20 ps steps over the whole run, which was taken as converged. Against 5 ps steps everywhere it is not: ngspice cuts the step after each breakpoint and then grows it, so a bench with 20 ps breakpoints over each switch edge lands closer to the 5 ps answer than one with 20 ps steps alone. At tt the reset error read -3.2364 mV at 20 ps everywhere, -3.1878 mV with the breakpoints and -3.1834 mV at 5 ps; rst1's injected charge in the rstnet bench read 0.1172, 0.1065 and 0.1061 fC. The reset, rstnet, bank, power and cmp benches now place 20 ps (50 ps over the comparator's fast ramp) breakpoints over each switch edge from a dummy pulse source and let the step grow between the edges; each was checked once against a reference with the same breakpoints and a fine step everywhere (doc/bench_times.md).
+
+## Reset read before the loop had settled
+
+The reset bench averaged the output 58 to 98 ns after the loop closed, while the read lag in segment 0 is 43 to 54 ns: the figure still carried part of each sample's settling. It now averages 280 to 320 ns after the loop closes, over five read lags at every corner. The mean moved by -0.61, -0.62 and -0.72 mV at tt, ss_cold and ff_hot, and 3 sigma fell from 1.1 to 0.67 mV at tt, since the early read carried each sample's own offset-dependent settling.
+
+## The noise bench's operating point fell back to a transient one
+
+At ff_hot the noise bench's .noise of the integrating channel ran about ngspice's transient operating point, after gmin and source stepping failed, and every other operating point of the deck needed gmin stepping. The deck held the whole line fixture for its saturation run, and with the counter's latches and the next stage's flip-flops in the circuit no start (nodesets at every node's converged voltage included) let the .noise operating point converge at ff_hot. The noise bench is now a command bench of two decks: the .noise and .ac runs without the fixture, with nodesets on the core's bias nodes scaled with the supply, and the saturation run on the whole channel. It fails when any operating point of the noise deck needs gmin stepping, source stepping or the transient fallback. Out's noise in segment 0 at ff_hot moved from 558.97 to 556.80 uV.
+
+## hold_race: D-path delay read at 0.5 ns steps
+
+The hold_race bench measured the time that hold takes to reach the moving bit's D pin with a 0.5 ns step limit and read 94 to 566 ps, 17 to 56 % short: the sweep's window after the D edge was narrower than 200 ps. That run now takes 10 ps steps (within 1.1 % of a 5 ps reference at every corner and count). The race trials keep their 0.5 ns step limit; against trials at 10 ps steps, the first offset that reads the old code sits within 20 ps at tt and ff_hot but 50 to 70 ps late at ss_cold, and the bench at its first release placed it 50 ps early to 10 ps late there. bad_codes stays 0 at every corner and count either way, since every trial reads only the old or the new code.
+
+## hold_race: node names of the counter renamed
+
+The hold_race trials start from an .ic on the flip-flops' latch nodes. signoff names a listed cell's inner nodes as an extracted netlist's (x_26_.a_... becomes x_26__a_...) when that cell is instanced at the top of a deck, so the .ic lines named nodes that did not exist. The counter and its loads are a subcircuit of the deck now, under which the names stay hierarchical.
