@@ -123,11 +123,11 @@ def figures(log):
     return found
 
 
-def table(build, what, log, names, label, intro):
+def table(build, what, log, names, label, intro, kind="figure"):
     """A figure a row and a column a corner, from one bench's log at each corner."""
     got = {corner: figures(build / "munrangectia/spec" / what / corner / log) for corner in CORNERS}
     lines = [intro.format(label=label), "",
-             "| figure | unit | tt | ss_cold | ff_hot | what |", "|---|---|---|---|---|---|"]
+             f"| {kind} | unit | tt | ss_cold | ff_hot | what |", "|---|---|---|---|---|---|"]
     for name, unit, meaning in names:
         values = [got[corner].get(name) for corner in CORNERS]
         if None in values:
@@ -190,8 +190,9 @@ def main():
         lines.append(f"| {title}: {about} | {limit(row)} | {' | '.join(got)} | {SOURCE.get(name, CHANNEL)} |")
 
     plines = table(build, "model", "command.log", PARAMETERS, label,
-                   "The model's parameters as the model bench printed them in the same run ({label}):")
-    nlines = table(build, "noise", "run.log", NOISE, label,
+                   "The model's parameters as the model bench printed them in the same run ({label}):",
+                   "parameter")
+    nlines = table(build, "noise", "command.log", NOISE, label,
                    "Every figure is an estimate from .noise and .ac of the extracted core with the bank and the\n"
                    "ladder schematic, at each corner, from the noise bench in the same run ({label}):")
     power = table(build, "power", "run.log", [("dark_out_mv", "mV", "out minus vref at the read, dark line")],
