@@ -19,7 +19,16 @@ foreach line [split [read_text [file join $dir noise.log]] "\n"] {
     }
 }
 
-run_decks [list [deck noise_sat.sp sat [list @FIXTURE@ [fixture]]]]
+# the saturation run is the sat bench's own deck, on the corner's header and netlist, with the fixture
+# written in since a command bench's decks have no $ROOT
+set text [read_text [file join $root benches sat.sp]]
+set text [string map [list ".include \$ROOT/benches/fixture.spice\n" [fixture]] $text]
+set text [string map [list {$ROOT} $root] $text]
+set title [string range $text 0 [string first "\n" $text]]
+set body [string range $text [string length $title] end]
+set sat [file join $dir sat.sp]
+write_text $sat "$title.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n$body"
+run_decks [list $sat]
 
 set tint 2e-6
 set cint [expr {[figure cint_ff] * 1e-15}]

@@ -1,7 +1,7 @@
 sat: extended-range saturation current, time to 1.4 V at 2.5 uA
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
-* hold stays low: the last switches may come after 2.740 us
+* hold stays low: the last switches may come after 2.140 us
 .param hold_rise=10u
 * klu: about a fifth less ngspice time than the default solver here, the same output to a few uV
 .options klu
