@@ -30,7 +30,8 @@ From the .ci/run of commit 5e3a359 on a clean clone (8 cores, four simulations a
 spec/values.csv by doc/results.py. tt is 1.80 V, 27 C; ss_cold ss, 1.62 V, -40 C, res and cap high;
 ff_hot ff, 1.98 V, 85 C, res and cap low. Rows with mismatch give mean -/+ 3 sigma of their samples.
 Rows run at one corner are noted so in the configuration. A stretch row gates nothing. Rows not met
-stand in signoff/pending with their reasons.
+stand in signoff/pending with their reasons. The power row counts the vdd supply alone, so the
+ladder's 40 uA from vtop is not in it.
 
 | row | limit | tt | ss_cold | ff_hot | simulated on |
 |---|---|---|---|---|---|

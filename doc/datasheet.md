@@ -30,10 +30,10 @@ Two-Step TDC for High Speed Linear CMOS Image Sensors" (Sensors, 2015), section 
 | vdd, vss | supply | 1.62 to 1.98 V; the OTA, the comparator and the counter |
 | vref | input | 0.4 V, the OTA's reference; carries no switching charge |
 | vrefc | input | 0.4 V, a copy of vref for the ladder's foot and the bank's precharge; carries the ladder's 40 uA and the precharge charge |
-| vtop | input | 1.4 V, the ladder's top |
+| vtop | input | 1.4 V, the ladder's top; sources the ladder's 40 uA |
 | pd | input | the photodiode (integration node) |
 | out | output | V_out; drives the next stage's sampling capacitor (1 pF in every bench) |
-| rst1, rst2, rst3 | input | reset phases (see the line timing) |
+| rst1, rst2, rst3 | input | reset phases (see the line timing), driven with edges of 0.5 ns through at most 200 Ohm |
 | line | input | clears the counter while high; the line clock |
 | hold | input | stops the count while high (2.740 to 3.000 us) |
 | range | input | 1: extended range, 0: linear range; change it while line is high |
@@ -41,7 +41,9 @@ Two-Step TDC for High Speed Linear CMOS Image Sensors" (Sensors, 2015), section 
 
 ## Line timing
 
-One line is 3.000 us. Logic inputs in the benches come through 200 Ohm with 0.5 ns edges; references through 20 Ohm.
+One line is 3.000 us. Logic inputs in the benches come through 200 Ohm with 0.5 ns edges, and references through 20 Ohm.
+The reset phases must be driven so, because slower edges raise the reset error: with 5 ns edges it is past its
+8 mV limit at ff_hot before any mismatch.
 
 | time | event |
 |---|---|
@@ -78,7 +80,8 @@ From the .ci/run of commit 5e3a359 on a clean clone (8 cores, four simulations a
 spec/values.csv by doc/results.py. tt is 1.80 V, 27 C; ss_cold ss, 1.62 V, -40 C, res and cap high;
 ff_hot ff, 1.98 V, 85 C, res and cap low. Rows with mismatch give mean -/+ 3 sigma of their samples.
 Rows run at one corner are noted so in the configuration. A stretch row gates nothing. Rows not met
-stand in signoff/pending with their reasons.
+stand in signoff/pending with their reasons. The power row counts the vdd supply alone, so the
+ladder's 40 uA from vtop is not in it.
 
 | row | limit | tt | ss_cold | ff_hot | simulated on |
 |---|---|---|---|---|---|
