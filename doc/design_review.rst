@@ -221,8 +221,8 @@ next releases and are not built yet; their rows say so.
        follows the bench's edge rate.
      - serious
      - rst2 from a local inverter chain, with a reset case at 2 ns pin edges. Not built yet. Until then the
-       datasheet asks for 0.5 ns edges through at most 200 Ohm on rst1, rst2 and rst3, as in the benches:
-       with 5 ns edges the dark output at ff_hot is past the reset error's 8 mV.
+       datasheet bounds the drive of rst1, rst2 and rst3 to the benches' 0.5 ns edges through at most
+       200 Ohm.
      - Not built yet.
    * - S4
      - The reset bench averaged the output 58 to 98 ns after the loop closed while the read lag tau_0 is

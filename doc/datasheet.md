@@ -43,7 +43,8 @@ Two-Step TDC for High Speed Linear CMOS Image Sensors" (Sensors, 2015), section 
 
 One line is 3.000 us. Logic inputs in the benches come through 200 Ohm with 0.5 ns edges, and references through 20 Ohm.
 The reset phases must be driven so, because slower edges raise the reset error: with 5 ns edges it is past its
-8 mV limit at ff_hot before any mismatch.
+8 mV limit at ff_hot before any mismatch (the power bench's dark line on the extracted core, run once with those
+edges outside CI).
 
 | time | event |
 |---|---|
